@@ -1,0 +1,36 @@
+# Skedl: dual-rail precharged standard cells for SKY130 (sky130_fd_sc_hd rows).
+# Fresh machine: `make` builds the library into build/, `make test` runs every check.
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+export PDK_ROOT PDK
+BUILD      := $(CURDIR)/build
+JOBS       ?= $(shell nproc)
+PY_SYS     ?= python3
+VENV       := $(CURDIR)/.venv
+PY         := $(VENV)/bin/python
+
+.PHONY: all test core venv clean
+all: core
+
+# Python venv with what the project imports (requirements.txt); rebuilt when that changes.
+venv: $(VENV)/.stamp
+$(VENV)/.stamp: requirements.txt
+	$(PY_SYS) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# C++17 geometry core (CMake, -O2, no -march=native).
+core:
+	cmake -S core -B $(BUILD)/core -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/core -j $(JOBS)
+
+-include tech/tech.mk
+-include char/char.mk
+
+test: all venv
+	cd $(BUILD)/core && ctest --output-on-failure
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)
