@@ -25,6 +25,11 @@ core:
 	cmake -S core -B $(BUILD)/core -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD)/core -j $(JOBS)
 
+# Benchmark (not a test): a 1,000,000-rectangle GDS; prints time and peak memory.
+.PHONY: bench-gds
+bench-gds: core
+	$(BUILD)/core/skedl_bench_gds 1000000 $(BUILD)/bench_1M.gds
+
 -include tech/tech.mk
 -include char/char.mk
 

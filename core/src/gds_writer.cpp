@@ -89,6 +89,8 @@ void write_cell(Stream& s, const Cell& c) {
   s.str(STRNAME, c.name());
   for (const auto& [l, polys] : c.shapes())
     for (const Polygon& p : polys) write_boundary(s, info(l).drawing, p);
+  // The cell box on prBoundary, as Magic writes it from FIXED_BBOX.
+  if (c.boundary()) write_boundary(s, info(layer("prBoundary")).drawing, Polygon::from_rect(*c.boundary()));
   for (const Pin& pin : c.pins()) {
     const LayerInfo& li = info(pin.layer);
     write_boundary(s, li.pin, Polygon::from_rect(pin.rect));

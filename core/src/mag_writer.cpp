@@ -23,6 +23,9 @@ constexpr Coord kLiconCut = 170;  // licon.1: CONT squares-grid 0 170 170
 constexpr Coord kMconCut = 170;   // mcon.1: MCON squares-grid 0 170 190
 constexpr Coord kViaCut = 150;    // via.1a: VIA1 squares-grid 55 150 170
 constexpr Coord kViaBorder = 55;
+// Fixed timestamp (2000-01-01) for parent and child alike: reproducible files and no
+// timestamp-mismatch warnings in Magic.
+constexpr long kTimestamp = 946684800;
 
 struct Section {
   std::string type;
@@ -123,7 +126,7 @@ std::vector<Section> magic_sections(const Cell& c) {
 
 std::string mag_text(const Cell& c) {
   std::ostringstream o;
-  o << "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n";
+  o << "magic\ntech sky130A\nmagscale 1 2\ntimestamp " << kTimestamp << "\n";
   for (const Section& s : magic_sections(c)) {
     if (s.region.empty()) continue;
     o << "<< " << s.type << " >>\n";
@@ -132,7 +135,7 @@ std::string mag_text(const Cell& c) {
   for (const Instance& i : c.instances()) {
     int a, b, d, e;
     i.xf.matrix(a, b, d, e);
-    o << "use " << i.cell->name() << " " << i.name << "\ntimestamp 0\n"
+    o << "use " << i.cell->name() << " " << i.name << "\ntimestamp " << kTimestamp << "\n"
       << "transform " << a << " " << b << " " << i.xf.offset.x / kMagUnit << " " << d << " " << e
       << " " << i.xf.offset.y / kMagUnit << "\n"
       << "box " << coords(i.cell->bbox()) << "\n";

@@ -21,7 +21,7 @@ void build_test_library(Library& lib) {
   rect("licon1", 320, 1075, 490, 1245);  // poly contact
   for (Coord y : {475, 1900})            // diffusion contacts
     for (Coord x : {380, 800}) rect("licon1", x, y, x + 170, y + 170);
-  rect("npc", 270, 975, 560, 1345);
+  rect("npc", 220, 975, 590, 1345);  // licon + 100 on every side
   rect("nsdm", 0, -190, W, 1015);
   rect("psdm", 0, 1355, W, 2910);
   rect("hvtp", 0, 1305, W, H);
@@ -39,7 +39,7 @@ void build_test_library(Library& lib) {
     rect("mcon", x, H - 85, x + 170, H + 85);
   }
   rect("mcon", 805, 1250, 975, 1420);     // output up to met1 and met2
-  rect("met1", 760, 1230, 1340, 1460);
+  rect("met1", 760, 1200, 1340, 1480);
   rect("via", 1120, 1270, 1270, 1420);
   rect("met2", 1040, 1180, 1340, 2100);
   // A met2 ring: a polygon with a hole, written to GDS as keyholed polygons.
@@ -78,13 +78,16 @@ std::string dump_shapes(const Library& lib) {
         }
         lines.push_back(o.str());
       }
+    auto rect_line = [&](GdsLD ld, const Rect& r) {
+      std::ostringstream o;
+      o << "shape " << c->name() << " " << ld.layer << " " << ld.datatype << " " << r.x0 << " "
+        << r.y0 << " " << r.x1 << " " << r.y0 << " " << r.x1 << " " << r.y1 << " " << r.x0 << " " << r.y1;
+      lines.push_back(o.str());
+    };
+    if (c->boundary()) rect_line(info(layer("prBoundary")).drawing, *c->boundary());
     for (const Pin& p : c->pins()) {
       const LayerInfo& li = info(p.layer);
-      std::ostringstream o;
-      o << "shape " << c->name() << " " << li.pin.layer << " " << li.pin.datatype << " " << p.rect.x0
-        << " " << p.rect.y0 << " " << p.rect.x1 << " " << p.rect.y0 << " " << p.rect.x1 << " "
-        << p.rect.y1 << " " << p.rect.x0 << " " << p.rect.y1;
-      lines.push_back(o.str());
+      rect_line(li.pin, p.rect);
       std::ostringstream t;
       t << "text " << c->name() << " " << li.label.layer << " " << li.label.datatype << " "
         << (p.rect.x0 + p.rect.x1) / 2 << " " << (p.rect.y0 + p.rect.y1) / 2 << " " << p.name;
