@@ -10,8 +10,8 @@ PY_SYS     ?= python3
 VENV       := $(CURDIR)/.venv
 PY         := $(VENV)/bin/python
 
-.PHONY: all test core venv clean
-all: core
+.PHONY: all test core cells venv clean
+all: core cells
 
 # Python venv with what the project imports (requirements.txt); rebuilt when that changes.
 venv: $(VENV)/.stamp
@@ -22,19 +22,23 @@ $(VENV)/.stamp: requirements.txt
 
 # C++17 geometry core (CMake, -O2, no -march=native).
 core:
-	cmake -S core -B $(BUILD)/core -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(BUILD)/core -j $(JOBS)
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+# Layout of every cell: build/gds/<cell>.gds and build/mag/<cell>.mag.
+cells: core
+	$(BUILD)/cmake/bin/skedl_cells $(BUILD)
 
 # Benchmark (not a test): a 1,000,000-rectangle GDS; prints time and peak memory.
 .PHONY: bench-gds
 bench-gds: core
-	$(BUILD)/core/skedl_bench_gds 1000000 $(BUILD)/bench_1M.gds
+	$(BUILD)/cmake/bin/skedl_bench_gds 1000000 $(BUILD)/bench_1M.gds
 
 -include tech/tech.mk
 -include char/char.mk
 
 test: all venv
-	cd $(BUILD)/core && ctest --output-on-failure
+	cd $(BUILD)/cmake && ctest --output-on-failure
 	$(PY) -m pytest -q tests
 
 clean:

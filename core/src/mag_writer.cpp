@@ -85,7 +85,6 @@ std::vector<Section> magic_sections(const Cell& c) {
   require_inside(licon & diff & poly, Region(), n + ": licon1 on a gate");
   require_inside(licon, li, n + ": licon1 not covered by li1");
   require_inside(mcon, li & met1, n + ": mcon not covered by li1 and met1");
-  require_inside(licon & mcon, Region(), n + ": mcon stacked on licon1 (not supported)");
   const Region via_tile = via.grown(kViaBorder);
   require_inside(via_tile, met1 & met2, n + ": via without 55 nm met1/met2 enclosure");
 

@@ -8,7 +8,7 @@ import pytest
 from conftest import BUILD, MAGICRC
 from verify.gds_xor import flat_layers, xor_layers
 
-TOOL = BUILD / "core" / "skedl_testcells"
+TOOL = BUILD / "cmake" / "bin" / "skedl_testcells"
 
 
 def write_testcells(out):

@@ -1,0 +1,12 @@
+#include "cells.hpp"
+
+namespace skedl::cells {
+
+const std::vector<CellDef>& all() {
+  static const std::vector<CellDef> defs = {
+      {"skedl_dr__and2_1", build_and2_1, {"poly_spacing", "swap_pins"}},
+  };
+  return defs;
+}
+
+}  // namespace skedl::cells

@@ -1,0 +1,79 @@
+// skedl_dr__and2_1: dual-rail precharged AND2 (NAND2 with the output rails swapped).
+// Schematic: cdl/skedl_dr__and2_1.cdl. Right half = f rail, left half = its mirror, t rail.
+//
+//   column          c1     c2     c3            c4     c5
+//   nmos  (f)  VGND CLK F1 A_F D_F B_F F2        CLK VGND D_F X_F   parallel pull-down, 2 feet
+//   nmos  (t)  VGND CLK FT B_T N1  A_T D_T       dmy VGND D_T X_T   series pull-down + dummy
+//   pmos      VPWR CLK  D (wide)   keeper(X) VPWR      D   X      precharge, hvt keeper, inv
+// D_T and D_F each see two gate edges and one contacted diffusion of the same size; the
+// dummy nfet (gate VGND) supplies D_T's second edge. Wires of D and X are identical per rail.
+#include "cells.hpp"
+#include "skedl/place.hpp"
+
+namespace skedl::cells {
+using namespace place;
+using namespace place::plan;
+
+void build_and2_1(Library& lib, const Faults& f) {
+  Cell& c = lib.new_cell("skedl_dr__and2_1");
+  const Coord W = 12 * kSite, axis = W / 2;
+  const Row nrow{{{1, 520}, {2, 520}, {3, 520}, {4, 520}, {5, 420}}, {}, 2500};
+  const Row prow{{{1, 520}, {3, 420, 500, true}, {5, 520}}, {0, 720, 1680}, 2500};
+  const std::vector<Column> cols = {{1, kRowA}, {2, kRowA}, {3, kRowA, kRowB, true}, {4, kRowA}, {5, kRowB}};
+
+  Half right(c, axis, +1), left(c, axis, -1);
+  for (Half* h : {&right, &left}) {
+    h->nmos_row(nrow, {0, 4});
+    h->pmos_row(prow, {0, 2});
+    h->columns(nrow, prow, cols);
+    // Dynamic node D: nmos contact -> Tn -> vertical -> TB -> pmos stub and inverter pad c5.
+    h->met1(960, 2050, kTn);
+    h->rect("met1", 1965, 380, 2195, 1760);
+    h->met1(720, 2160, kTB);
+    h->li(635, 1480, 805, 2440);
+    h->mcon(720, kTB);
+    h->mcon(2160, kTB);
+    // Keeper gate from the output X: pad B of c3 up to Tp, Tp to the X stripe.
+    h->li(1115, 1480, 1285, 2340);
+    h->mcon(1200, kTp);
+    h->met1(1200, 2500, kTp);
+    h->mcon(2500, kTp);
+    h->li(2415, 280, 2585, 2440);  // X: nmos drain to pmos drain
+  }
+  right.mcon(960, kTn);  // D_F sits in region 2 of the f row, D_T in region 3 of the t row
+  left.mcon(1440, kTn);
+  // CLK: poly and li1 bar joining both c1 pads on the axis; met1 TA to the f side's c4 foot.
+  const Coord bar = f.has("poly_spacing") ? 380 : 375;  // fault: poly.2 short by 5 nm
+  right.rect("poly", -bar, 870, bar, 1200);
+  right.li(-325, 870, 325, 1200);
+  right.mcon(0, kTA);
+  right.met1(0, 1680, kTA);
+  right.mcon(1680, kTA);
+  // t side's dummy gate (c4) to VGND through the region-4 stub.
+  left.li(1595, 870, 2005, 1040);
+  left.li(1835, 280, 2005, 1040);
+
+  draw_frame(c, W, {{1200 - 250, 1200 + 250}});
+
+  auto pin = [&](const std::string& name, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
+    c.add_pin({name, layer("li1"), r, d, u, false});
+  };
+  auto padpin = [&](Half& h, int col) {
+    Rect p = h.pad_li(col, kRowA);
+    return h.abs(p.x0, p.y0, p.x1, p.y1);
+  };
+  const bool swap = f.has("swap_pins");  // fault: A_T and B_T labels exchanged
+  pin(swap ? "B_T" : "A_T", padpin(left, 3), PinDir::Input);
+  pin("A_F", padpin(right, 2), PinDir::Input);
+  pin(swap ? "A_T" : "B_T", padpin(left, 2), PinDir::Input);
+  pin("B_F", padpin(right, 3), PinDir::Input);
+  pin("CLK", right.abs(-325, 870, 325, 1200), PinDir::Input, PinUse::Clock);
+  pin("X_T", left.abs(2415, 870, 2585, 1810), PinDir::Output);
+  pin("X_F", right.abs(2415, 870, 2585, 1810), PinDir::Output);
+  c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});
+  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
+  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
+  c.add_pin({"VPWR", layer("met1"), {0, 2480, W, 2960}, PinDir::InOut, PinUse::Power, true});
+}
+
+}  // namespace skedl::cells
