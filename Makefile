@@ -36,6 +36,7 @@ bench-gds: core
 
 -include tech/tech.mk
 -include char/char.mk
+include verify/verify.mk
 
 test: all venv
 	cd $(BUILD)/cmake && ctest --output-on-failure

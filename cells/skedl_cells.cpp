@@ -16,6 +16,7 @@ int main(int argc, char** argv) {
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     if (a == "--fault" && i + 1 < argc) faults.on.insert(argv[++i]);
+    else if (!a.empty() && a[0] == '-') out.clear(), i = argc;  // unknown option: usage
     else if (out.empty()) out = a;
     else only.push_back(a);
   }

@@ -49,6 +49,9 @@ void build_and2_1(Library& lib, const Faults& f) {
   right.mcon(0, kTA);
   right.met1(0, 1680, kTA);
   right.mcon(1680, kTA);
+  left.met1(0, 1680, kTA);  // the same CLK wire over the t half (no foot there): D_T sees D_F's
+  c.add_label({"D_T", layer("li1"), left.abs(2415 - 1780, 1480, 2585 - 1780, 1650)});
+  c.add_label({"D_F", layer("li1"), right.abs(2415 - 1780, 1480, 2585 - 1780, 1650)});
   // t side's dummy gate (c4) to VGND through the region-4 stub.
   left.li(1595, 870, 2005, 1040);
   left.li(1835, 280, 2005, 1040);

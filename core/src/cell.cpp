@@ -50,6 +50,12 @@ int Transform::gds_angle() const {
   return 0;
 }
 
+// Pin and label text sits at the rectangle's centre, which must be on the grid too.
+static void check_centre(const Rect& r, const std::string& what) {
+  if (((r.x0 + r.x1) / 2) % kGrid || ((r.y0 + r.y1) / 2) % kGrid || (r.x0 + r.x1) % 2 || (r.y0 + r.y1) % 2)
+    throw GeometryError(what + ": text centre off the 5 nm grid");
+}
+
 static std::string rect_str(const Rect& r) {
   return "(" + std::to_string(r.x0) + ", " + std::to_string(r.y0) + ", " + std::to_string(r.x1) +
          ", " + std::to_string(r.y1) + ")";
@@ -81,7 +87,18 @@ void Cell::add_pin(const Pin& p) {
   if (!li.pin.valid()) throw GeometryError(what + ": layer " + li.name + " carries no pins");
   if (p.rect.empty()) throw GeometryError(what + ": zero-area pin shape");
   check_on_grid(Polygon::from_rect(p.rect), what);
+  check_centre(p.rect, what);
   pins_.push_back(p);
+}
+
+void Cell::add_label(const Label& l) {
+  const std::string what = name_ + " label " + l.text;
+  if (l.text.empty()) throw GeometryError(name_ + ": label without text");
+  if (!info(l.layer).label.valid() || info(l.layer).magic.empty())
+    throw GeometryError(what + ": layer " + info(l.layer).name + " carries no labels");
+  check_on_grid(Polygon::from_rect(l.rect), what);
+  check_centre(l.rect, what);
+  labels_.push_back(l);
 }
 
 void Cell::add_instance(const Cell& c, const std::string& inst_name, Transform xf) {

@@ -101,6 +101,15 @@ void write_cell(Stream& s, const Cell& c) {
     s.str(STRING, pin.name);
     s.empty(ENDEL);
   }
+  for (const Label& l : c.labels()) {
+    const LayerInfo& li = info(l.layer);
+    s.empty(TEXT);
+    s.i16(LAYER, {li.label.layer});
+    s.i16(TEXTTYPE, {li.label.datatype});
+    s.xy({{(l.rect.x0 + l.rect.x1) / 2, (l.rect.y0 + l.rect.y1) / 2}});
+    s.str(STRING, l.text);
+    s.empty(ENDEL);
+  }
   for (const Instance& i : c.instances()) {
     s.empty(SREF);
     s.str(SNAME, i.cell->name());

@@ -55,6 +55,12 @@ std::string coords(const Rect& r) {
          std::to_string(r.x1 / kMagUnit) + " " + std::to_string(r.y1 / kMagUnit);
 }
 
+// Zero-size rectangle at r's centre (a label with area becomes a shape in Magic's GDS).
+Rect center(const Rect& r) {
+  const Coord x = (r.x0 + r.x1) / 2, y = (r.y0 + r.y1) / 2;
+  return {x, y, x, y};
+}
+
 std::string port_words(const Pin& p) {
   std::string use = p.use == PinUse::Power    ? "power"
                     : p.use == PinUse::Ground ? "ground"
@@ -139,8 +145,10 @@ std::string mag_text(const Cell& c) {
       << " " << i.xf.offset.y / kMagUnit << "\n"
       << "box " << coords(i.cell->bbox()) << "\n";
   }
-  if (!c.pins().empty()) {
+  if (!c.pins().empty() || !c.labels().empty()) {
     o << "<< labels >>\n";
+    for (const Label& l : c.labels())  // a point label: Magic writes it as GDS text
+      o << "rlabel " << info(l.layer).magic << " s " << coords(center(l.rect)) << " 0 " << l.text << "\n";
     std::vector<std::string> ports;  // port number = order of first appearance, from 1
     for (const Pin& p : c.pins()) {
       size_t k = 0;

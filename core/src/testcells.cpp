@@ -50,6 +50,7 @@ void build_test_library(Library& lib) {
   inv.add_pin({"VPWR", layer("met1"), {0, H - 240, W, H + 240}, PinDir::InOut, PinUse::Power, true});
   inv.add_pin({"VPB", layer("nwell"), {145, H - 85, 315, H + 85}, PinDir::InOut, PinUse::Power, false});
   inv.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
+  inv.add_label({"YNET", layer("li1"), {800, 500, 970, 670}});  // a net name without a port
   inv.set_boundary({0, 0, W, H});
   inv.set_property("LEFclass", "CORE");
   inv.set_property("LEFsite", "unithd");
@@ -91,6 +92,13 @@ std::string dump_shapes(const Library& lib) {
       std::ostringstream t;
       t << "text " << c->name() << " " << li.label.layer << " " << li.label.datatype << " "
         << (p.rect.x0 + p.rect.x1) / 2 << " " << (p.rect.y0 + p.rect.y1) / 2 << " " << p.name;
+      lines.push_back(t.str());
+    }
+    for (const Label& l : c->labels()) {
+      const LayerInfo& li = info(l.layer);
+      std::ostringstream t;
+      t << "text " << c->name() << " " << li.label.layer << " " << li.label.datatype << " "
+        << (l.rect.x0 + l.rect.x1) / 2 << " " << (l.rect.y0 + l.rect.y1) / 2 << " " << l.text;
       lines.push_back(t.str());
     }
     for (const Instance& i : c->instances()) {

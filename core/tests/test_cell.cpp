@@ -51,6 +51,8 @@ BOOST_AUTO_TEST_CASE(bad_input_is_refused) {
   BOOST_CHECK_THROW(lib.new_cell("c"), GeometryError);                     // duplicate name
   BOOST_CHECK_THROW(c.add_pin({"A", layer("licon1"), {0, 0, 170, 170}}), GeometryError);
   BOOST_CHECK_THROW(c.add_instance(c, "self", {}), GeometryError);
+  BOOST_CHECK_THROW(c.add_pin({"A", layer("li1"), {0, 0, 175, 170}}), GeometryError);  // centre 87.5
+  BOOST_CHECK_THROW(c.add_label({"N", layer("licon1"), {0, 0, 170, 170}}), GeometryError);
   try {
     c.add_rect("met1", {0, 0, 102, 50});
   } catch (const GeometryError& e) {  // the message names cell, layer and point

@@ -1,11 +1,16 @@
 """GDS and .mag written by the C++ core, checked by independent readers:
 gdstk reads our GDS back; Magic loads our .mag and its GDS XORs empty against ours."""
+import os
+import pathlib
 import subprocess
 
 import gdstk
 import pytest
 
-from conftest import BUILD, MAGICRC
+from verify.magic import MAGICRC
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+BUILD = pathlib.Path(os.environ.get("SKEDL_BUILD", ROOT / "build"))
 from verify.gds_xor import flat_layers, xor_layers
 
 TOOL = BUILD / "cmake" / "bin" / "skedl_testcells"

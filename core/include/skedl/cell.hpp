@@ -38,6 +38,13 @@ struct Pin {
   bool abutment = false;  // rail pins that connect by abutment (VPWR, VGND)
 };
 
+// A net name without a port (names internal nets for extraction and LVS).
+struct Label {
+  std::string text;
+  Layer layer;
+  Rect rect;
+};
+
 class Cell;
 
 struct Instance {
@@ -57,12 +64,14 @@ class Cell {
   void add_polygon(Layer l, const Polygon& p);
   void add_region(Layer l, const Region& r);  // as its (keyholed) polygons
   void add_pin(const Pin& p);                 // pin shape must be on a pin-capable layer
+  void add_label(const Label& l);             // layer must carry labels
   void add_instance(const Cell& c, const std::string& inst_name, Transform xf);
   void set_property(const std::string& key, const std::string& value) { props_[key] = value; }
   void set_boundary(const Rect& r);           // the cell box (FIXED_BBOX), e.g. 0 0 W 2720
 
   const std::map<Layer, std::vector<Polygon>>& shapes() const { return shapes_; }
   const std::vector<Pin>& pins() const { return pins_; }
+  const std::vector<Label>& labels() const { return labels_; }
   const std::vector<Instance>& instances() const { return insts_; }
   const std::map<std::string, std::string>& properties() const { return props_; }
   const std::optional<Rect>& boundary() const { return boundary_; }
@@ -74,6 +83,7 @@ class Cell {
   std::string name_;
   std::map<Layer, std::vector<Polygon>> shapes_;
   std::vector<Pin> pins_;
+  std::vector<Label> labels_;
   std::vector<Instance> insts_;
   std::map<std::string, std::string> props_;
   std::optional<Rect> boundary_;
