@@ -29,6 +29,10 @@ core:
 cells: core
 	$(BUILD)/cmake/bin/skedl_cells $(BUILD)
 
+# Short reports committed under reports/ (each names the command that regenerates it).
+reports/and2.md: cells pex verify/report_and2.py
+	$(PY) -m verify.report_and2 $(BUILD) $@
+
 # Benchmark (not a test): a 1,000,000-rectangle GDS; prints time and peak memory.
 .PHONY: bench-gds
 bench-gds: core

@@ -1,0 +1,45 @@
+# skedl_dr__and2_1: area and extracted balance
+
+Regenerate: `make reports/and2.md` (builds the cell, extracts it with Magic, writes this file).
+
+## Area
+| cell | width (um) | sites | area (um^2) | vs ours |
+|---|---|---|---|---|
+| skedl_dr__and2_1 | 5.52 | 12 | 15.014 | 1.00 |
+| sky130_fd_sc_hd__and2_1 (static, one rail) | 2.30 | 5 | 6.256 | 0.42 |
+| WDDL AND2: and2_1 (t) + or2_1 (f) | 4.60 | 10 | 12.512 | 0.83 |
+
+The dual-rail cell holds 16 transistors (extracted): both rails with their CLK feet,
+precharge devices, keepers and output inverters, and one dummy nfet.
+
+## Capacitance after extraction (Magic, `ext2spice cthresh 0`)
+Wiring is the sum of all extracted capacitors on the net (to substrate and coupling). The
+device terms are the extracted junction areas/perimeters (ad+as, pd+ps) and the gate area of
+the transistors on each net; the models turn them into capacitance.
+
+| quantity | t | f | mismatch |
+|---|---|---|---|
+| X_T / X_F wiring (fF) | 0.999 | 0.993 | 0.62 % |
+| X_T / X_F junction area (um^2) | 0.3666 | 0.3666 | 0.00 % |
+| X_T / X_F junction perimeter (um) | 3.4400 | 3.4400 | 0.00 % |
+| X_T / X_F gate area on net (um^2) | 0.2100 | 0.2100 | 0.00 % |
+| D_T / D_F wiring (fF) | 1.313 | 1.298 | 1.15 % |
+| D_T / D_F junction area (um^2) | 0.4943 | 0.4943 | 0.00 % |
+| D_T / D_F junction perimeter (um) | 4.0100 | 4.0100 | 0.00 % |
+| D_T / D_F gate area on net (um^2) | 0.1410 | 0.1410 | 0.00 % |
+
+## How the rails are balanced
+- **Mirror.** The f rail is drawn as the right half and the t rail is its mirror image about the
+  cell's vertical centreline (place/): same transistor rows, columns, contacts and wires; only
+  net names differ. CLK, VGND and VPWR sit on the axis. X_T and X_F are mirror images.
+- **Dynamic nodes.** The t pull-down is a series stack (A_T, B_T), the f pull-down two parallel
+  branches (A_F, B_F), each with its own CLK foot. In the shared row D_F is the diffusion
+  between A_F and B_F (two gate edges); D_T is the diffusion between A_T and a dummy nfet
+  (gate at VGND, source at VGND) that gives D_T the same two gate edges and the same contacted
+  diffusion. The junction and gate terms above are therefore equal by construction.
+- **Wires.** D_T and D_F use the same met1 path (track over the nmos row, a vertical, the pad-B
+  track) and the same li1 stubs; only the mcon that lands on the nmos diffusion moves by one
+  region. The CLK met1 that feeds the f rail's second foot is drawn on the t side too (same
+  shape, no contact at the far end), so both dynamic nodes see the same CLK coupling.
+- What remains is the wiring difference shown above (1.2 % on the dynamic nodes,
+  0.6 % on the outputs).
