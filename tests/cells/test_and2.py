@@ -59,3 +59,21 @@ def test_poly_spacing_fault_fails_drc(tmp_path):
 def test_swapped_pins_fault_fails_lvs(tmp_path):
     ok, why = flow.lvs([CELL], planted(tmp_path / "cells", "swap_pins"), ROOT / "cdl", tmp_path / "lvs")[CELL]
     assert not ok
+
+
+def test_signal_pins_on_li1_routing_grid(built):
+    """Every li1 pin covers a point of the sky130hd li1 routing grid (x 0.23 + 0.46 k,
+    y 0.17 + 0.34 k: $FLOW_HOME/platforms/sky130hd/make_tracks.tcl)."""
+    import gdstk
+
+    lib = gdstk.read_gds(str(built / "gds" / f"{CELL}.gds"), unit=1e-9)
+    cell = next(c for c in lib.cells if c.name == CELL)
+    pins = [p for p in cell.polygons if (p.layer, p.datatype) == (67, 16)]
+    names = {lab.text for lab in cell.labels if (lab.layer, lab.texttype) == (67, 5)}
+    assert names == {"A_T", "A_F", "B_T", "B_F", "CLK", "X_T", "X_F"}
+    assert len(pins) == len(names)
+    for p in pins:
+        (x0, y0), (x1, y1) = p.bounding_box()
+        xs = [230 + 460 * k for k in range(40) if x0 <= 230 + 460 * k <= x1]
+        ys = [170 + 340 * k for k in range(8) if y0 <= 170 + 340 * k <= y1]
+        assert xs and ys, p.bounding_box()
