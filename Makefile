@@ -29,6 +29,10 @@ core:
 cells: core
 	$(BUILD)/cmake/bin/skedl_cells $(BUILD)
 
+# The committed LEF copy (lef/skedl_dr.lef) is refreshed from the build; a test keeps it current.
+lef/skedl_dr.lef: cells
+	cp $(BUILD)/lef/skedl_dr.lef $@
+
 # Short reports committed under reports/ (each names the command that regenerates it).
 reports/and2.md: cells pex verify/report_and2.py
 	$(PY) -m verify.report_and2 $(BUILD) $@

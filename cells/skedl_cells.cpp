@@ -1,5 +1,5 @@
-// Writes the library: OUT/gds/<cell>.gds and OUT/mag/<cell>.mag for every cell (or those
-// named). `--fault F` plants a fault (for the checks' own tests) and may only be used with
+// Writes the library: OUT/gds/<cell>.gds, OUT/mag/<cell>.mag for every cell (or those
+// named) and OUT/lef/skedl_dr.lef with all of them. `--fault F` plants a fault (for the checks' own tests) and may only be used with
 // an OUT outside build/.
 #include <filesystem>
 #include <iostream>
@@ -7,6 +7,7 @@
 #include "cells.hpp"
 #include "skedl/error.hpp"
 #include "skedl/io.hpp"
+#include "skedl/lef.hpp"
 
 int main(int argc, char** argv) {
   using namespace skedl;
@@ -38,6 +39,13 @@ int main(int argc, char** argv) {
     }
     std::filesystem::create_directories(out + "/gds");
     std::filesystem::create_directories(out + "/mag");
+    std::filesystem::create_directories(out + "/lef");
+    Library all("skedl_dr");
+    for (const auto& d : cells::all()) {
+      if (!only.empty() && std::find(only.begin(), only.end(), d.name) == only.end()) continue;
+      d.build(all, faults);
+    }
+    write_lef(all, out + "/lef/skedl_dr.lef");
     for (const auto& d : cells::all()) {
       if (!only.empty() && std::find(only.begin(), only.end(), d.name) == only.end()) continue;
       Library lib(d.name);
