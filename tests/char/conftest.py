@@ -1,0 +1,1 @@
+from char.fixtures import models, kit_netlist, bench  # noqa: F401
