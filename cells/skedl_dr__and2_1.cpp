@@ -21,10 +21,12 @@ void build_and2_1(Library& lib, const Faults& f) {
   const Row prow{{{1, 520}, {3, 420, 500, true}, {5, 520}}, {0, 720, 1680}, 2500};
   const std::vector<Column> cols = {{1, kRowA}, {2, kRowA}, {3, kRowA, kRowB, true}, {4, kRowA}, {5, kRowB}};
 
+  Row prow_t = prow;
+  if (f.has("keeper_drain_open")) prow_t.open = {1};  // fault: no licon on D_T's pmos diffusion
   Half right(c, axis, +1), left(c, axis, -1);
   for (Half* h : {&right, &left}) {
     h->nmos_row(nrow, {0, 4});
-    h->pmos_row(prow, {0, 2});
+    h->pmos_row(h == &left ? prow_t : prow, {0, 2});
     h->columns(nrow, prow, cols);
     // Dynamic node D: nmos contact -> Tn -> vertical -> TB -> pmos stub and inverter pad c5.
     h->met1(960, 2050, kTn);
@@ -35,13 +37,17 @@ void build_and2_1(Library& lib, const Faults& f) {
     h->mcon(2160, kTB);
     // Keeper gate from the output X: pad B of c3 up to Tp, Tp to the X stripe.
     h->li(1115, 1480, 1285, 2340);
-    h->mcon(1200, kTp);
+    if (h == &left && f.has("keeper_off"))
+      h->li(1115, 2340, 1285, 2720);  // fault: t keeper gate strapped to VPWR, never on
+    else
+      h->mcon(1200, kTp);
     h->met1(1200, 2500, kTp);
     h->mcon(2500, kTp);
     h->li(2415, 280, 2585, 2440);  // X: nmos drain to pmos drain
   }
   right.mcon(960, kTn);  // D_F sits in region 2 of the f row, D_T in region 3 of the t row
   left.mcon(1440, kTn);
+  if (f.has("xt_metal")) left.rect("met1", 2450, 1000, 2590, 2200);  // fault: extra met1 on X_T only
   // CLK: poly and li1 bar joining both c1 pads on the axis; met1 TA to the f side's c4 foot.
   const Coord bar = f.has("poly_spacing") ? 380 : 375;  // fault: poly.2 short by 5 nm
   right.rect("poly", -bar, 870, bar, 1200);

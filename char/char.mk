@@ -31,3 +31,8 @@ char-validate: models venv
 # Performance: 20 transients in one session vs 20 `ngspice -b`; full 7x7 table in parallel.
 char-bench: models venv
 	$(PY) -m char.bench --report reports/char_bench.md --jobs $(JOBS)
+
+# Proofs after extraction (issue 8): every vector at tt/ss/ff, charge spec, ff noise.
+.PHONY: proofs
+proofs: pex models venv
+	$(PY) -m char.proofs --pex $(BUILD)/pex --report reports/proofs.md --csv reports/proofs.csv --kit-dir $(BUILD)/char/kit

@@ -101,7 +101,8 @@ void Half::row(const Row& row, bool nmos, const std::vector<int>& rails) {
     const Coord cx = contact_x(row, r);
     if (cx - kCut / 2 < region_x0(r) || cx + kCut / 2 > region_x1(r))
       throw GeometryError("placer: contact outside its diffusion region");
-    rect("licon1", cx - kCut / 2, ly0, cx + kCut / 2, ly0 + kCut);
+    if (std::find(row.open.begin(), row.open.end(), r) == row.open.end())
+      rect("licon1", cx - kCut / 2, ly0, cx + kCut / 2, ly0 + kCut);
     const bool rail = std::find(rails.begin(), rails.end(), r) != rails.end();
     Coord sy0 = ly0 - kLiExt, sy1 = ly0 + kCut + kLiExt;
     if (rail && nmos) sy0 = -kRailLi;

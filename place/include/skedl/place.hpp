@@ -34,6 +34,7 @@ struct Row {
   std::vector<Gate> gates;
   std::vector<Coord> contact_x;  // licon centre per region; 0 = midpoint between its gates
   Coord end_contact_x = 0;       // licon centre of the outermost region (required)
+  std::vector<int> open;         // regions left without a licon (planted faults only)
 };
 
 // How a column's poly is contacted: pad row of the nmos gate and of the pmos gate. A column

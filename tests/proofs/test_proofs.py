@@ -1,0 +1,81 @@
+"""Issue 8 claims on extracted netlists at tt (all vectors, charge spec), the ff glitch spec,
+the kit's static cells showing data-dependent charge, and planted faults that must fail."""
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+from char import measure as M
+from char.functions import FUNCTIONS
+from char.kit import cell_netlist
+from char.noise import survives
+from char.proofs import GLITCH_AMP, GLITCH_WIDTH, KIT, LOAD, SPEC_NED, charges, run_cell
+from char.proofs_run import static_charges
+from verify import flow
+from verify.parasitics import mismatch, wiring_caps
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+BUILD = pathlib.Path(os.environ.get("SKEDL_BUILD", ROOT / "build"))
+CELLS_TOOL = BUILD / "cmake" / "bin" / "skedl_cells"
+AND2 = "skedl_dr__and2_1"
+
+
+@pytest.fixture(scope="module")
+def pex_dir(tmp_path_factory):
+    """Every laid-out cell, built and extracted afresh."""
+    out = tmp_path_factory.mktemp("proofs")
+    subprocess.run([str(CELLS_TOOL), str(out)], check=True)
+    cells = sorted(p.stem for p in (out / "gds").glob("*.gds"))
+    res = flow.pex(cells, out / "gds", ROOT / "cdl", out / "pex")
+    assert all(res.values()), res
+    return out / "pex"
+
+
+def faulty(tmp_path, fault):
+    subprocess.run([str(CELLS_TOOL), str(tmp_path), "--fault", fault, AND2], check=True)
+    return flow.pex([AND2], tmp_path / "gds", ROOT / "cdl", tmp_path / "pex")[AND2]
+
+
+def test_every_cell_has_a_function(pex_dir):
+    assert {p.stem for p in pex_dir.glob("*.spice")} <= set(FUNCTIONS)
+
+
+@pytest.mark.parametrize("cell", sorted(FUNCTIONS))
+def test_all_vectors_and_charge_spec_tt(pex_dir, cell):
+    cycles = run_cell(pex_dir / f"{cell}.spice", cell, "tt").run()
+    bad = [(c["prev"], c["code"], c["why"]) for c in cycles if not c["ok"]]
+    assert not bad
+    assert M.ned(charges(cycles)) <= SPEC_NED
+
+
+@pytest.mark.parametrize("cell", sorted(FUNCTIONS))
+def test_glitch_spec_ff(pex_dir, cell):
+    assert survives(run_cell(pex_dir / f"{cell}.spice", cell, "ff"), GLITCH_AMP, GLITCH_WIDTH)
+
+
+@pytest.mark.parametrize("cell,inputs,output", KIT)
+def test_kit_static_charge_is_data_dependent(tmp_path, cell, inputs, output):
+    q = [x[2] for x in static_charges(cell_netlist(cell, str(tmp_path)), cell, inputs, output, load=LOAD)]
+    assert M.ned(q) > 5 * SPEC_NED
+
+
+def test_readme_states_the_specs():
+    text = (ROOT / "README.md").read_text()
+    assert f"NED <= {100 * SPEC_NED:.0f} %" in text
+    assert f"{GLITCH_AMP} V" in text and f"{GLITCH_WIDTH * 1e9:.0f} ns" in text
+
+
+def test_fault_extra_metal_on_x_t_fails_balance(tmp_path):
+    c = wiring_caps(faulty(tmp_path, "xt_metal"))
+    assert mismatch(c["X_T"], c["X_F"]) > 0.01
+
+
+def test_fault_open_keeper_drain_fails_vectors(tmp_path):
+    cycles = run_cell(faulty(tmp_path, "keeper_drain_open"), AND2, "tt").run()
+    assert not all(c["ok"] for c in cycles)
+
+
+def test_fault_keeper_off_fails_noise(tmp_path):
+    assert not survives(run_cell(faulty(tmp_path, "keeper_off"), AND2, "ff"), GLITCH_AMP, GLITCH_WIDTH)
