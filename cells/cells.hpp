@@ -1,5 +1,7 @@
 // Registry of the library's cells. Each cell is one C++ description (cells/<name>.cpp):
 // topology as transistor rows and columns, widths, and track assignment for the placer.
+// A description registers itself with a static Register object; CMake compiles every
+// cells/*.cpp, so adding a cell is adding one file (plus its cdl/<name>.cdl).
 #pragma once
 #include <functional>
 #include <set>
@@ -22,8 +24,11 @@ struct CellDef {
   std::vector<std::string> faults;  // fault switches this description honours
 };
 
+// All registered cells, sorted by name.
 const std::vector<CellDef>& all();
 
-void build_and2_1(Library& lib, const Faults& f);
+struct Register {
+  explicit Register(CellDef d);
+};
 
 }  // namespace skedl::cells

@@ -1,12 +1,20 @@
+#include <algorithm>
+
 #include "cells.hpp"
 
 namespace skedl::cells {
 
+static std::vector<CellDef>& table() {
+  static std::vector<CellDef> t;
+  return t;
+}
+
+Register::Register(CellDef d) { table().push_back(std::move(d)); }
+
 const std::vector<CellDef>& all() {
-  static const std::vector<CellDef> defs = {
-      {"skedl_dr__and2_1", build_and2_1, {"poly_spacing", "swap_pins", "xt_metal", "keeper_drain_open", "keeper_off"}},
-  };
-  return defs;
+  auto& t = table();
+  std::sort(t.begin(), t.end(), [](const CellDef& a, const CellDef& b) { return a.name < b.name; });
+  return t;
 }
 
 }  // namespace skedl::cells

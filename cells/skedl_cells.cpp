@@ -16,13 +16,17 @@ int main(int argc, char** argv) {
   std::vector<std::string> only;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
+    if (a == "--list") {  // the registered cells, one per line
+      for (const auto& d : cells::all()) std::cout << d.name << "\n";
+      return 0;
+    }
     if (a == "--fault" && i + 1 < argc) faults.on.insert(argv[++i]);
     else if (!a.empty() && a[0] == '-') out.clear(), i = argc;  // unknown option: usage
     else if (out.empty()) out = a;
     else only.push_back(a);
   }
   if (out.empty()) {
-    std::cerr << "usage: skedl_cells OUTDIR [--fault NAME]... [CELL]...\n";
+    std::cerr << "usage: skedl_cells --list | OUTDIR [--fault NAME]... [CELL]...\n";
     return 2;
   }
   try {

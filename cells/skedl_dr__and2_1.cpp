@@ -7,22 +7,28 @@
 //   pmos      VPWR CLK  D (wide)   keeper(X) VPWR      D   X      precharge, hvt keeper, inv
 // D_T and D_F each see two gate edges and one contacted diffusion of the same size; the
 // dummy nfet (gate VGND) supplies D_T's second edge. Wires of D and X are identical per rail.
-#include "cells.hpp"
+// The same layout with every rail renamed t <-> f is the OR2 (De Morgan), see or2_1.
+#include "and2.hpp"
 #include "skedl/place.hpp"
 
 namespace skedl::cells {
 using namespace place;
 using namespace place::plan;
 
-void build_and2_1(Library& lib, const Faults& f) {
-  Cell& c = lib.new_cell("skedl_dr__and2_1");
+void build_and2_layout(Library& lib, const std::string& name, const Faults& f, bool dual) {
+  Cell& c = lib.new_cell(name);
+  // Pin and net names: the left half carries the t rail of the AND2 (the f rail of the OR2).
+  auto n = [dual](std::string s) {
+    if (dual && s.size() > 2 && s[s.size() - 2] == '_') s.back() = s.back() == 'T' ? 'F' : 'T';
+    return s;
+  };
   const Coord W = 12 * kSite, axis = W / 2;
-  const Row nrow{{{1, 520}, {2, 520}, {3, 520}, {4, 520}, {5, 420}}, {}, 2500};
-  const Row prow{{{1, 520}, {3, 420, 500, true}, {5, 520}}, {0, 720, 1680}, 2500};
+  const Row nrow{{{1, 520}, {2, 520}, {3, 520}, {4, 520}, {5, 420}}, {}, 2500, {}};
+  const Row prow{{{1, 520}, {3, 420, 500, true}, {5, 520}}, {0, 720, 1680}, 2500, {}};
   const std::vector<Column> cols = {{1, kRowA}, {2, kRowA}, {3, kRowA, kRowB, true}, {4, kRowA}, {5, kRowB}};
 
   Row prow_t = prow;
-  if (f.has("keeper_drain_open")) prow_t.open = {1};  // fault: no licon on D_T's pmos diffusion
+  if (f.has("keeper_drain_open")) prow_t.open.push_back(1);  // fault: no licon on D_T's pmos diffusion
   Half right(c, axis, +1), left(c, axis, -1);
   for (Half* h : {&right, &left}) {
     h->nmos_row(nrow, {0, 4});
@@ -56,16 +62,16 @@ void build_and2_1(Library& lib, const Faults& f) {
   right.met1(0, 1680, kTA);
   right.mcon(1680, kTA);
   left.met1(0, 1680, kTA);  // the same CLK wire over the t half (no foot there): D_T sees D_F's
-  c.add_label({"D_T", layer("li1"), left.abs(2415 - 1780, 1480, 2585 - 1780, 1650)});
-  c.add_label({"D_F", layer("li1"), right.abs(2415 - 1780, 1480, 2585 - 1780, 1650)});
+  c.add_label({n("D_T"), layer("li1"), left.abs(2415 - 1780, 1480, 2585 - 1780, 1650)});
+  c.add_label({n("D_F"), layer("li1"), right.abs(2415 - 1780, 1480, 2585 - 1780, 1650)});
   // t side's dummy gate (c4) to VGND through the region-4 stub.
   left.li(1595, 870, 2005, 1040);
   left.li(1835, 280, 2005, 1040);
 
   draw_frame(c, W, {{1200 - 250, 1200 + 250}});
 
-  auto pin = [&](const std::string& name, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
-    c.add_pin({name, layer("li1"), r, d, u, false});
+  auto pin = [&](const std::string& pname, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
+    c.add_pin({n(pname), layer("li1"), r, d, u, false});
   };
   auto padpin = [&](Half& h, int col) {
     Rect p = h.pad_li(col, kRowA);
@@ -85,4 +91,10 @@ void build_and2_1(Library& lib, const Faults& f) {
   c.add_pin({"VPWR", layer("met1"), {0, 2480, W, 2960}, PinDir::InOut, PinUse::Power, true});
 }
 
+namespace {
+const Register reg({"skedl_dr__and2_1",
+                    [](Library& lib, const Faults& f) { build_and2_layout(lib, "skedl_dr__and2_1", f, false); },
+                    {"poly_spacing", "swap_pins", "xt_metal", "keeper_drain_open", "keeper_off"}});
+
+}  // namespace
 }  // namespace skedl::cells

@@ -20,6 +20,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = pathlib.Path(os.environ.get("SKEDL_BUILD", ROOT / "build"))
 CELLS_TOOL = BUILD / "cmake" / "bin" / "skedl_cells"
 AND2 = "skedl_dr__and2_1"
+LAID_OUT = subprocess.run([str(CELLS_TOOL), "--list"], capture_output=True, text=True,
+                          check=True).stdout.split()
 
 
 @pytest.fixture(scope="module")
@@ -39,10 +41,11 @@ def faulty(tmp_path, fault):
 
 
 def test_every_cell_has_a_function(pex_dir):
-    assert {p.stem for p in pex_dir.glob("*.spice")} <= set(FUNCTIONS)
+    assert LAID_OUT and set(LAID_OUT) <= set(FUNCTIONS)
+    assert {p.stem for p in pex_dir.glob("*.spice")} == set(LAID_OUT)
 
 
-@pytest.mark.parametrize("cell", sorted(FUNCTIONS))
+@pytest.mark.parametrize("cell", LAID_OUT)
 def test_all_vectors_and_charge_spec_tt(pex_dir, cell):
     cycles = run_cell(pex_dir / f"{cell}.spice", cell, "tt").run()
     bad = [(c["prev"], c["code"], c["why"]) for c in cycles if not c["ok"]]
@@ -50,7 +53,7 @@ def test_all_vectors_and_charge_spec_tt(pex_dir, cell):
     assert M.ned(charges(cycles)) <= SPEC_NED
 
 
-@pytest.mark.parametrize("cell", sorted(FUNCTIONS))
+@pytest.mark.parametrize("cell", LAID_OUT)
 def test_glitch_spec_ff(pex_dir, cell):
     assert survives(run_cell(pex_dir / f"{cell}.spice", cell, "ff"), GLITCH_AMP, GLITCH_WIDTH)
 

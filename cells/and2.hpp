@@ -1,0 +1,10 @@
+// The AND2 layout (skedl_dr__and2_1.cpp); with dual = true every rail name is swapped t <-> f,
+// which makes it the OR2 (skedl_dr__or2_1.cpp): X = A | B <=> !X = !A & !B.
+#pragma once
+#include <string>
+
+#include "cells.hpp"
+
+namespace skedl::cells {
+void build_and2_layout(Library& lib, const std::string& name, const Faults& f, bool dual);
+}
