@@ -37,6 +37,9 @@ lef/skedl_dr.lef: cells
 reports/and2.md: cells pex verify/report_and2.py
 	$(PY) -m verify.report_and2 $(BUILD) $@
 
+reports/cells.md: cells drc abut lvs pex verify/report_cells.py
+	$(PY) -m verify.report_cells $(BUILD) $@
+
 # Benchmark (not a test): a 1,000,000-rectangle GDS; prints time and peak memory.
 .PHONY: bench-gds
 bench-gds: core

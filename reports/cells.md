@@ -1,0 +1,13 @@
+# Cells in layout
+
+Regenerate: `make reports/cells.md` (builds every cell, runs `make drc abut lvs pex`, writes this file).
+
+Area ratios are kit area / our area (below 1: ours is larger). WDDL: the same function as
+wave dynamic differential logic from kit static cells, one network per rail. Balance: extracted
+wiring-capacitance mismatch |t - f| / max of the output pairs and of the labelled dynamic-node
+pairs (D*); the specs are 1 % and 2 % (tests/cells/test_library.py).
+
+| cell | sites | area um^2 | kit static (ratio) | WDDL (ratio) | transistors | DRC (row, mirrored) | abutment | LVS | t/f balance |
+|---|---|---|---|---|---|---|---|---|---|
+| skedl_dr__and2_1 | 12 | 15.01 | and2_1 0.42 | and2_1+or2_1 0.83 | 16 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.62 %; D 1.15 % |
+| skedl_dr__or2_1 | 12 | 15.01 | or2_1 0.42 | or2_1+and2_1 0.83 | 16 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.62 %; D 1.15 % |
