@@ -57,9 +57,11 @@ void build_and2_layout(Library& lib, const std::string& name, const Faults& f, b
   // CLK: poly and li1 bar joining both c1 pads on the axis; met1 TA to the f side's c4 foot.
   const Coord bar = f.has("poly_spacing") ? 380 : 375;  // fault: poly.2 short by 5 nm
   right.rect("poly", -bar, 870, bar, 1200);
-  right.li(-325, 870, 325, 1200);
+  right.li(-325, 780, 325, 1200);   // CLK pin; down to 0.78 um (li.3 above the nmos stubs)
+  right.li(-85, 1200, 85, 1390);    // up to track TA
   right.mcon(0, kTA);
   right.met1(0, 1680, kTA);
+  right.li(1595, 1200, 1765, 1390);  // f side's c4 foot pad up to TA
   right.mcon(1680, kTA);
   left.met1(0, 1680, kTA);  // the same CLK wire over the t half (no foot there): D_T sees D_F's
   c.add_label({n("D_T"), layer("li1"), left.abs(2415 - 1780, 1480, 2585 - 1780, 1650)});
@@ -73,16 +75,19 @@ void build_and2_layout(Library& lib, const std::string& name, const Faults& f, b
   auto pin = [&](const std::string& pname, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
     c.add_pin({n(pname), layer("li1"), r, d, u, false});
   };
+  // Input pins: the row-A pad li1, extended down to 0.78 um so the router lands an mcon and
+  // met1 between track Tn and track TA (met1.2 to both).
   auto padpin = [&](Half& h, int col) {
     Rect p = h.pad_li(col, kRowA);
-    return h.abs(p.x0, p.y0, p.x1, p.y1);
+    h.li(p.x0, 780, p.x1, p.y0);
+    return h.abs(p.x0, 780, p.x1, p.y1);
   };
   const bool swap = f.has("swap_pins");  // fault: A_T and B_T labels exchanged
   pin(swap ? "B_T" : "A_T", padpin(left, 3), PinDir::Input);
   pin("A_F", padpin(right, 2), PinDir::Input);
   pin(swap ? "A_T" : "B_T", padpin(left, 2), PinDir::Input);
   pin("B_F", padpin(right, 3), PinDir::Input);
-  pin("CLK", right.abs(-325, 870, 325, 1200), PinDir::Input, PinUse::Clock);
+  pin("CLK", right.abs(-325, 780, 325, 1200), PinDir::Input, PinUse::Clock);
   pin("X_T", left.abs(2415, 870, 2585, 1810), PinDir::Output);
   pin("X_F", right.abs(2415, 870, 2585, 1810), PinDir::Output);
   c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});

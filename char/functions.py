@@ -9,8 +9,25 @@ do not (e.g. a MUX2 without the consensus branch A0&A1) needs its rail products 
 """
 FUNCTIONS = {
     "skedl_dr__and2_1": (("A", "B"), ("X",), lambda a, b: (a & b,)),
-    "skedl_dr__and2_2": (("A", "B"), ("X",), lambda a, b: (a & b,)),
     "skedl_dr__or2_1": (("A", "B"), ("X",), lambda a, b: (a | b,)),
-    "skedl_dr__or2_2": (("A", "B"), ("X",), lambda a, b: (a | b,)),
-    "skedl_dr__or2_1": (("A", "B"), ("X",), lambda a, b: (a | b,)),
+    "skedl_dr__a21o_1": (("A1", "A2", "B1"), ("X",), lambda a1, a2, b1: ((a1 & a2) | b1,)),
+    "skedl_dr__o21a_1": (("A1", "A2", "B1"), ("X",), lambda a1, a2, b1: ((a1 | a2) & b1,)),
+    "skedl_dr__xor2_1": (("A", "B"), ("X",), lambda a, b: (a ^ b,)),
+    "skedl_dr__maj3_1": (("A", "B", "C"), ("X",), lambda a, b, c: ((a & b) | (b & c) | (a & c),)),
+    "skedl_dr__fa_1": (("A", "B", "CIN"), ("COUT", "SUM"),
+                       lambda a, b, c: ((a & b) | (b & c) | (a & c), a ^ b ^ c)),
 }
+# Drive 2 computes what drive 1 computes.
+FUNCTIONS.update({k[:-1] + "2": v for k, v in list(FUNCTIONS.items())})
+
+# Cells that are not dual-rail domino gates; each kind has its own benches and views.
+#   static:    ordinary CMOS (pins single-rail or raw rails), function of the pin values
+#   converter: single-rail input, dual-rail output in evaluate, both rails low in precharge
+#   latch:     dual-rail precharged latch (timing contract in reports/family.md)
+OTHER = {
+    "skedl_dr__clkbuf_1": ("static", ("A",), ("X",), lambda a: (a,)),
+    "skedl_dr__cnor_1": ("static", ("A_T", "A_F"), ("Y",), lambda t, f: (1 - (t | f),)),
+    "skedl_dr__s2dr_1": ("converter", ("A",), ("X",), lambda a: (a,)),
+    "skedl_dr__latch_1": ("latch", ("D",), ("Q",), lambda d: (d,)),
+}
+OTHER.update({k[:-1] + "2": v for k, v in list(OTHER.items())})

@@ -52,10 +52,13 @@ class DualRailRun:
         if missing:
             raise ValueError(f"{cell}: ports {sorted(missing)} missing from {netlist}")
         nodes = " ".join(SUPPLY.get(p, p.lower()) for p in ports)
-        ckt = [f".include {netlist}", f"xdut {nodes} {name}", f"vdd vpwr 0 {vdd}"]
-        ckt += [f"c{p.lower()} {p.lower()} 0 {load}" for p in rails_out]  # equal load per rail
-        ckt += [f"v{p.lower()} {p.lower()} 0 PWL(0 0)" for p in self.rails_in + ["CLK"]]
-        self.session = Session(corner, "\n".join(ckt), cell=cell, temp=temp)
+        self.ckt = [f".include {netlist}", f"xdut {nodes} {name}", f"vdd vpwr 0 {vdd}"]
+        self.ckt += [f"c{p.lower()} {p.lower()} 0 {load}" for p in rails_out]  # equal load per rail
+        self.corner, self.temp = corner, temp
+        # Short runs (noise) alter the PWL sources of this session; a whole code sequence is
+        # too long for one `alter` line and gets a circuit of its own (run()).
+        src = [f"v{p.lower()} {p.lower()} 0 PWL(0 0)" for p in self.rails_in + ["CLK"]]
+        self.session = Session(corner, "\n".join(self.ckt + src), cell=cell, temp=temp)
         self.codes = list(itertools.product((0, 1), repeat=len(inputs)))
 
     def outputs_of(self, code):
@@ -80,9 +83,16 @@ class DualRailRun:
         seq = seq if seq is not None else pair_sequence(len(self.codes))
         T, vdd = self.period, self.vdd
         out_rails = [f"{b}_{r}" for b in self.outputs for r in "TF"]
-        w = self.session.run_tran(len(seq) * T + T / 2, self.edge / 10, ["clk", "i(vdd)"] +
-                                  [p.lower() for p in out_rails], sources=self.waves(seq),
-                                  vector=f"{len(seq)} codes", tmax=self.edge / 5)
+        src = []
+        for name, pts in self.waves(seq).items():  # PWL written into the netlist, 4 points a line
+            lines = [" ".join(f"{t:.6g} {v:.6g}" for t, v in pts[i:i + 4]) for i in range(0, len(pts), 4)]
+            src += [f"{name} {name[1:]} 0 PWL("] + [f"+ {l}" for l in lines] + ["+ )"]
+        run = Session(self.corner, "\n".join(self.ckt + src), cell=self.cell, temp=self.temp)
+        try:
+            w = run.run_tran(len(seq) * T + T / 2, self.edge / 10, ["clk", "i(vdd)"] +
+                             [p.lower() for p in out_rails], vector=f"{len(seq)} codes", tmax=self.edge / 5)
+        finally:
+            run.close()
         t = w["time"]
         at = lambda node, x: float(np.interp(x, t, w[node.lower()]))
         cycles = []

@@ -17,7 +17,8 @@ constexpr Coord kLiExt = 80;                      // li.5: li over licon, one di
 constexpr Coord kPadY0[2] = {950, 1560};          // pad licon bottom, rows A and B
 constexpr Coord kPadPolyHalfW = 135;              // licon 170 + 2 x licon.8 (50)
 constexpr Coord kEndcap = 130;                    // poly.8
-constexpr Coord kMconY0[4] = {410, 950, 1560, 2140};  // mcon bottom per track
+constexpr Coord kMconY0[4] = {410, 1190, 1560, 2140};  // mcon bottom per track (TA above pad row A
+                                                       // so the router can land on row-A pins)
 constexpr Coord kMet1Enc = 30, kMet1EncDir = 60;  // met1.4, met1.5
 constexpr Coord kRailLi = 85, kRailMet1 = 240;    // li1 and met1 rail half widths (kit)
 constexpr Coord kNMaxW = 520, kPMaxW = 520;       // widest devices the plan fits

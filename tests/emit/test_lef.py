@@ -59,7 +59,8 @@ def test_conventions():
         for rail in ("VPWR", "VGND"):
             assert "SHAPE ABUTMENT" in pins[rail] and "LAYER met1" in pins[rail]
         assert "LAYER nwell" in pins["VPB"] and "LAYER pwell" in pins["VNB"]
-        assert "USE CLOCK" in pins["CLK"]
+        if "CLK" in pins:
+            assert "USE CLOCK" in pins["CLK"]
         for name, p in pins.items():
             if name not in ("VPWR", "VGND", "VPB", "VNB"):
                 assert "LAYER li1" in p and "DIRECTION" in p

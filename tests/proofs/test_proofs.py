@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from char import measure as M
-from char.functions import FUNCTIONS
+from char.functions import FUNCTIONS, OTHER
 from char.kit import cell_netlist
 from char.noise import survives
 from char.proofs import GLITCH_AMP, GLITCH_WIDTH, KIT, LOAD, SPEC_NED, charges, run_cell
@@ -20,8 +20,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = pathlib.Path(os.environ.get("SKEDL_BUILD", ROOT / "build"))
 CELLS_TOOL = BUILD / "cmake" / "bin" / "skedl_cells"
 AND2 = "skedl_dr__and2_1"
-LAID_OUT = subprocess.run([str(CELLS_TOOL), "--list"], capture_output=True, text=True,
-                          check=True).stdout.split()
+ALL_CELLS = subprocess.run([str(CELLS_TOOL), "--list"], capture_output=True, text=True,
+                           check=True).stdout.split()
+LAID_OUT = [c for c in ALL_CELLS if c in FUNCTIONS]  # the dual-rail domino gates
 
 
 @pytest.fixture(scope="module")
@@ -41,8 +42,8 @@ def faulty(tmp_path, fault):
 
 
 def test_every_cell_has_a_function(pex_dir):
-    assert LAID_OUT and set(LAID_OUT) <= set(FUNCTIONS)
-    assert {p.stem for p in pex_dir.glob("*.spice")} == set(LAID_OUT)
+    assert LAID_OUT and set(ALL_CELLS) <= set(FUNCTIONS) | set(OTHER)
+    assert {p.stem for p in pex_dir.glob("*.spice")} == set(ALL_CELLS)
 
 
 @pytest.mark.parametrize("cell", LAID_OUT)

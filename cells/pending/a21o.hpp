@@ -1,0 +1,10 @@
+// The AO21 layout (skedl_dr__a21o_1.cpp); with dual = true every rail name is swapped t <-> f,
+// which makes it the OA21 (skedl_dr__o21a_1.cpp): X = (A1 | A2) & B1 <=> !X = (!A1 & !A2) | !B1.
+#pragma once
+#include <string>
+
+#include "cells.hpp"
+
+namespace skedl::cells {
+void build_a21o_layout(Library& lib, const std::string& name, bool dual);
+}

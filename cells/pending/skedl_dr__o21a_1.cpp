@@ -1,0 +1,13 @@
+// skedl_dr__o21a_1: dual-rail precharged OA21 (OAI21 with the output rails swapped).
+// Schematic: cdl/skedl_dr__o21a_1.cdl. By De Morgan the OA21 is the AO21 with every rail
+// renamed t <-> f: the f rail gets the two branches (A1_F-A2_F series || B1_F, a CLK foot
+// each), the t rail B1_T above A1_T || A2_T with the dummy nfet. Same transistors, same wires.
+#include "a21o.hpp"
+
+namespace skedl::cells {
+namespace {
+const Register reg({"skedl_dr__o21a_1",
+                    [](Library& lib, const Faults&) { build_a21o_layout(lib, "skedl_dr__o21a_1", true); },
+                    {}});
+}  // namespace
+}  // namespace skedl::cells
