@@ -48,6 +48,7 @@ bench-gds: core
 -include tech/tech.mk
 -include char/char.mk
 include verify/verify.mk
+include block/block.mk
 
 test: all venv
 	cd $(BUILD)/cmake && ctest --output-on-failure

@@ -1,0 +1,11 @@
+# The dual-rail S-box block (issue 9): netlist generator + OpenROAD-flow-scripts (sky130hd).
+# `make block` writes build/block/sbox_dr.v and runs the flow in build/block/work.
+BLOCK_DIR := $(BUILD)/block
+.PHONY: block
+block: cells venv
+	@mkdir -p $(BLOCK_DIR)
+	$(PY) block/gen_sbox.py $(BLOCK_DIR)/sbox_dr.v
+	cd $(BLOCK_DIR) && TMPDIR=/tmp SKEDL_ROOT=$(CURDIR) SKEDL_BUILD=$(BUILD) \
+	  SKEDL_BLOCK_NETLIST=$(BLOCK_DIR)/sbox_dr.v \
+	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  WORK_HOME=$(BLOCK_DIR)/work NUM_CORES=$(JOBS)

@@ -1,0 +1,22 @@
+# OpenROAD-flow-scripts configuration of the dual-rail S-box block (sky130hd + Skedl cells).
+# Run through `make block` from the repository root; paths come from the environment.
+export DESIGN_NAME     = sbox_dr
+export DESIGN_NICKNAME = sbox_dr
+export PLATFORM        = sky130hd
+
+export SYNTH_NETLIST_FILES = $(SKEDL_BLOCK_NETLIST)
+export SDC_FILE            = $(SKEDL_ROOT)/block/constraint.sdc
+
+export ADDITIONAL_LEFS = $(SKEDL_BUILD)/lef/skedl_dr.lef
+export ADDITIONAL_LIBS = $(SKEDL_ROOT)/lib/skedl_dr__tt_025C_1v80.lib
+export ADDITIONAL_GDS  = $(wildcard $(SKEDL_BUILD)/gds/skedl_dr__*.gds)
+
+export POST_SYNTH_TCL = $(SKEDL_ROOT)/block/keep_pairs.tcl
+export PRE_CTS_TCL    = $(SKEDL_ROOT)/block/pre_cts.tcl
+export POST_CTS_TCL   = $(SKEDL_ROOT)/block/keep_pairs.tcl
+
+# A fixed die: wide enough for the platform's met4 straps (pdn.tcl), ~20 % cell utilization.
+export DIE_AREA  = 0 0 80 80
+export CORE_AREA = 5 5 75 75
+export PLACE_DENSITY = 0.35
+export GPL_TIMING_DRIVEN = 0

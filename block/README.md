@@ -1,0 +1,18 @@
+# block/: the dual-rail S-box block (issue 9)
+
+- `gen_sbox.py`: maps the PRESENT S-box with Yosys/ABC onto AND/OR/XOR/MUX/AOI3/OAI3 and their
+  complements, checks the mapped gates against the S-box table, and writes a structural netlist
+  of Skedl cells: s2dr converters on x and k, xor2 key addition, the S-box gates (a complement is
+  free in dual rail: the wires are exchanged), dual-rail latches on the outputs, cnor completion
+  per output pair into a kit and4, clkbuf on CLK, and a checksum (fa, maj3, a21o, o21a) so that
+  every cell type appears.
+- `config.mk`, `constraint.sdc`, `keep_pairs.tcl`, `pre_cts.tcl`: the ORFS set-up (fixed 80 um
+  die, netlist as synthesized, internal t/f nets dont_touch, clock nets released for CTS).
+
+Status (2026-12-16): the netlist needs cells that are not in the library yet (s2dr, xor2,
+mux2, maj3, fa, latch and the pending ones), so `make block` cannot run to the end. A flow
+trial on a small netlist of AND2/OR2 cells passed floorplan, placement, CTS and global route;
+detailed routing left 18 met1 spacing violations at the input pins: the router lands its mcon
+on the li1 grid point y = 0.85 um and its met1 comes 0.125 um from the cell's internal met1
+track over the nmos row (met1.2 needs 0.14). The fix is in the cells (issue 6): free the met1
+above each input pin, e.g. by routing the dynamic node off the track under the pins.
