@@ -49,6 +49,7 @@ bench-gds: core
 -include char/char.mk
 include verify/verify.mk
 include block/block.mk
+include emit/emit.mk
 
 test: all venv
 	cd $(BUILD)/cmake && ctest --output-on-failure

@@ -4,7 +4,7 @@
 //   column          c1     c2     c3            c4     c5
 //   nmos  (f)  VGND CLK F1 A_F D_F B_F F2        CLK VGND D_F X_F   parallel pull-down, 2 feet
 //   nmos  (t)  VGND CLK FT B_T N1  A_T D_T       dmy VGND D_T X_T   series pull-down + dummy
-//   pmos      VPWR CLK  D (wide)   keeper(X) VPWR      D   X      precharge, hvt keeper, inv
+//   pmos      VPWR CLK  D (wide)  keeper stack(X) VPWR D   X      precharge, hvt keeper, inv
 // D_T and D_F each see two gate edges and one contacted diffusion of the same size; the
 // dummy nfet (gate VGND) supplies D_T's second edge. Wires of D and X are identical per rail.
 // The same layout with every rail renamed t <-> f is the OR2 (De Morgan), see or2_1.
@@ -15,6 +15,8 @@ namespace skedl::cells {
 using namespace place;
 using namespace place::plan;
 
+constexpr Coord kKeeper0 = 1020, kKeeper1 = 1380;  // keeper stack gate centres (half coords)
+
 void build_and2_layout(Library& lib, const std::string& name, const Faults& f, bool dual) {
   Cell& c = lib.new_cell(name);
   // Pin and net names: the left half carries the t rail of the AND2 (the f rail of the OR2).
@@ -24,15 +26,19 @@ void build_and2_layout(Library& lib, const std::string& name, const Faults& f, b
   };
   const Coord W = 12 * kSite, axis = W / 2;
   const Row nrow{{{1, 520}, {2, 520}, {3, 520}, {4, 520}, {5, 420}}, {}, 2500, {}};
-  const Row prow{{{1, 520}, {3, 420, 500, true}, {5, 520}}, {0, 720, 1680}, 2500, {}};
-  const std::vector<Column> cols = {{1, kRowA}, {2, kRowA}, {3, kRowA, kRowB, true}, {4, kRowA}, {5, kRowB}};
+  // pmos: precharge (c1), keeper = two pfet_01v8_hvt in series (issue 5: reports/keeper.md)
+  // at x = 1020 and 1380 nm, 360 nm apart (poly.2 between the fingers), their inner node
+  // uncontacted; output inverter (c5).
+  const Row prow{{{1, 520}, {0, 420, 150, true, kKeeper0}, {0, 420, 150, true, kKeeper1}, {5, 520}},
+                 {0, 720, kNoLicon, 1680}, 2500, {}};
+  const std::vector<Column> cols = {{1, kRowA}, {2, kRowA}, {3, kRowA}, {4, kRowA}, {5, kRowB}};
 
   Row prow_t = prow;
   if (f.has("keeper_drain_open")) prow_t.open.push_back(1);  // fault: no licon on D_T's pmos diffusion
   Half right(c, axis, +1), left(c, axis, -1);
   for (Half* h : {&right, &left}) {
     h->nmos_row(nrow, {0, 4});
-    h->pmos_row(h == &left ? prow_t : prow, {0, 2});
+    h->pmos_row(h == &left ? prow_t : prow, {0, 3});
     h->columns(nrow, prow, cols);
     // Dynamic node D: nmos contact -> Tn -> vertical -> TB -> pmos stub and inverter pad c5.
     h->met1(960, 2050, kTn);
@@ -41,7 +47,14 @@ void build_and2_layout(Library& lib, const std::string& name, const Faults& f, b
     h->li(635, 1480, 805, 2440);
     h->mcon(720, kTB);
     h->mcon(2160, kTB);
-    // Keeper gate from the output X: pad B of c3 up to Tp, Tp to the X stripe.
+    // Keeper stack: one poly pad in row B under both fingers (licon.8 around the licon at
+    // 1200), the fingers rise from it to the pmos row (poly.2 between them).
+    const Coord k0 = kKeeper0 - 75, k1 = kKeeper1 + 75;
+    h->rect("poly", k0, 1480, k1, 1810);
+    h->rect("poly", k0, 1810, k0 + 150, 2485 - 420);
+    h->rect("poly", k1 - 150, 1810, k1, 2485 - 420);
+    h->rect("licon1", 1115, 1560, 1285, 1730);
+    // Keeper gates from the output X: the pad's li1 up to Tp, Tp to the X stripe.
     h->li(1115, 1480, 1285, 2340);
     if (h == &left && f.has("keeper_off"))
       h->li(1115, 2340, 1285, 2720);  // fault: t keeper gate strapped to VPWR, never on
@@ -70,7 +83,7 @@ void build_and2_layout(Library& lib, const std::string& name, const Faults& f, b
   left.li(1595, 870, 2005, 1040);
   left.li(1835, 280, 2005, 1040);
 
-  draw_frame(c, W, {{1200 - 250, 1200 + 250}});
+  draw_frame(c, W, {{kKeeper0 - 75, kKeeper1 + 75}});
 
   auto pin = [&](const std::string& pname, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
     c.add_pin({n(pname), layer("li1"), r, d, u, false});

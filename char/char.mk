@@ -36,3 +36,25 @@ char-bench: models venv
 .PHONY: proofs
 proofs: pex models venv
 	$(PY) -m char.proofs --pex $(BUILD)/pex --report reports/proofs.md --csv reports/proofs.csv --kit-dir $(BUILD)/char/kit
+
+# Liberty (issue 7): lib/skedl_dr__<corner>.lib for every cell in build/gds, from the extracted
+# netlists (build/pex) with the domino bench, arcs x corners in $(JOBS) processes.
+LIB_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+.PHONY: lib verilog
+lib: pex models venv
+	$(PY) -m char.liberty --pex $(BUILD)/pex --gds $(BUILD)/gds --lef $(BUILD)/lef/skedl_dr.lef \
+	  --out lib --jobs $(JOBS) --corners $(LIB_CORNERS)
+
+# Verilog models (issue 7) from char/functions.py with the tt delays of the tt Liberty.
+verilog: lib
+	$(PY) -m char.verilog --lib lib/skedl_dr__tt_025C_1v80.lib --out verilog/skedl_dr.v
+
+# Circuit family (issue 5): schematic-level sweeps of the hand-written cdl/*.cdl (no layout needed).
+# keeper: keeper-ratio sweep (delay at ss_100C_1v60, DC noise margin at ff_n40C_1v95), the
+# chosen keepers and the ff glitch test -> reports/keeper.md + reports/keeper_*.png.
+# family: output-inverter skew sweep, NED per cell, kit static and WDDL comparison -> reports/family.md.
+.PHONY: keeper family
+keeper: models venv
+	$(PY) -m char.keeper --report reports/keeper.md --jobs $(JOBS)
+family: models venv
+	$(PY) -m char.family --report reports/family.md --jobs $(JOBS)

@@ -91,7 +91,7 @@ MACRO skedl_dr__and2_1
   PIN X_F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.210000 ;
+    ANTENNAGATEAREA 0.126000 ;
     ANTENNADIFFAREA 0.366600 ;
     PORT
       LAYER li1 ;
@@ -101,7 +101,7 @@ MACRO skedl_dr__and2_1
   PIN X_T
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.210000 ;
+    ANTENNAGATEAREA 0.126000 ;
     ANTENNADIFFAREA 0.366600 ;
     PORT
       LAYER li1 ;
@@ -303,4 +303,157 @@ MACRO skedl_dr__cnor_1
       RECT 1.295 0.610 1.585 2.340 ;
   END
 END skedl_dr__cnor_1
+MACRO skedl_dr__xor2_1
+  CLASS CORE ;
+  FOREIGN skedl_dr__xor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.360 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.275 0.870 4.445 1.200 ;
+    END
+  END A_F
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.915 0.870 3.085 1.200 ;
+    END
+  END A_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.205 0.870 5.375 1.810 ;
+    END
+  END B_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.905 0.870 6.075 1.030 ;
+        RECT 5.905 1.030 6.295 1.200 ;
+        RECT 5.905 1.200 6.075 2.340 ;
+    END
+  END B_T
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.438000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.285 1.560 4.075 1.900 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.360 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 7.550 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 7.360 2.960 ;
+    END
+  END VPWR
+  PIN X_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.249100 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.945 0.280 7.115 1.030 ;
+        RECT 6.945 1.030 7.215 1.200 ;
+        RECT 6.945 1.200 7.115 2.440 ;
+    END
+  END X_F
+  PIN X_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.249100 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.030 0.415 1.200 ;
+        RECT 0.245 0.280 0.415 1.030 ;
+        RECT 0.245 1.200 0.415 2.440 ;
+    END
+  END X_T
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 7.360 0.085 ;
+      RECT 0.000 2.635 7.360 2.805 ;
+      RECT 0.585 0.870 0.755 1.320 ;
+      RECT 0.675 0.085 0.845 0.610 ;
+      RECT 0.755 2.110 0.925 2.635 ;
+      RECT 0.945 1.480 1.115 1.810 ;
+      RECT 1.065 1.030 1.455 1.200 ;
+      RECT 1.195 0.280 1.365 0.610 ;
+      RECT 1.285 0.870 1.455 1.030 ;
+      RECT 1.285 1.200 1.455 2.340 ;
+      RECT 1.625 0.280 1.795 2.440 ;
+      RECT 1.985 0.870 2.155 1.810 ;
+      RECT 2.055 2.110 2.225 2.635 ;
+      RECT 2.575 0.280 2.745 2.440 ;
+      RECT 3.255 0.330 3.425 1.320 ;
+      RECT 3.595 0.085 3.765 0.610 ;
+      RECT 3.595 2.110 3.765 2.635 ;
+      RECT 3.935 0.330 4.105 1.320 ;
+      RECT 4.615 0.280 4.785 2.440 ;
+      RECT 5.135 2.110 5.305 2.635 ;
+      RECT 5.565 0.280 5.735 2.440 ;
+      RECT 5.995 0.280 6.165 0.610 ;
+      RECT 6.245 1.480 6.415 1.810 ;
+      RECT 6.435 2.110 6.605 2.635 ;
+      RECT 6.515 0.085 6.685 0.610 ;
+      RECT 6.605 0.870 6.775 1.320 ;
+    LAYER met1 ;
+      RECT 0.185 1.580 1.175 1.810 ;
+      RECT 0.525 1.120 1.855 1.350 ;
+      RECT 1.135 0.380 3.485 0.610 ;
+      RECT 1.225 2.110 6.135 2.340 ;
+      RECT 1.925 1.580 5.435 1.810 ;
+      RECT 2.515 0.750 4.165 0.980 ;
+      RECT 3.195 1.120 4.845 1.350 ;
+      RECT 3.875 0.380 6.225 0.610 ;
+      RECT 5.505 1.120 6.835 1.350 ;
+      RECT 6.185 1.580 7.175 1.810 ;
+  END
+END skedl_dr__xor2_1
 END LIBRARY

@@ -69,7 +69,7 @@ Coord Half::contact_x(const Row& row, int region) const {
   if (region < int(row.contact_x.size()) && row.contact_x[size_t(region)] != 0)
     return row.contact_x[size_t(region)];
   if (region == 0) return 0;
-  return (col_x(row.gates[size_t(region - 1)].col) + col_x(row.gates[size_t(region)].col)) / 2;
+  return (row.gates[size_t(region - 1)].centre() + row.gates[size_t(region)].centre()) / 2;
 }
 
 void Half::row(const Row& row, bool nmos, const std::vector<int>& rails) {
@@ -78,8 +78,8 @@ void Half::row(const Row& row, bool nmos, const std::vector<int>& rails) {
   if (n == 0 || row.end_contact_x == 0) throw GeometryError("placer: row without gates or end contact");
   const Coord enc = rules().nm(nmos ? "licon.5a@ndc" : "licon.5a@pdc");
   // Region x extents: from the previous gate's edge to the next gate's edge.
-  auto gate_x0 = [&](int i) { return col_x(row.gates[size_t(i)].col) - row.gates[size_t(i)].l / 2; };
-  auto gate_x1 = [&](int i) { return col_x(row.gates[size_t(i)].col) + row.gates[size_t(i)].l / 2; };
+  auto gate_x0 = [&](int i) { return row.gates[size_t(i)].centre() - row.gates[size_t(i)].l / 2; };
+  auto gate_x1 = [&](int i) { return row.gates[size_t(i)].centre() + row.gates[size_t(i)].l / 2; };
   auto region_x0 = [&](int r) { return r == 0 ? -gate_x0(0) : gate_x1(r - 1); };
   auto region_x1 = [&](int r) { return r == n ? row.end_contact_x + kCut / 2 + enc : gate_x0(r); };
   const Coord max_w = nmos ? kNMaxW : kPMaxW;
@@ -100,6 +100,7 @@ void Half::row(const Row& row, bool nmos, const std::vector<int>& rails) {
   const Coord ly0 = nmos ? kNLiconY0 : kPLiconY1 - kCut;
   for (int r = 0; r <= n; ++r) {
     const Coord cx = contact_x(row, r);
+    if (cx == kNoLicon) continue;  // series-stack inner node: diffusion only
     if (cx - kCut / 2 < region_x0(r) || cx + kCut / 2 > region_x1(r))
       throw GeometryError("placer: contact outside its diffusion region");
     if (std::find(row.open.begin(), row.open.end(), r) == row.open.end())

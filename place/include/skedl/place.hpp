@@ -17,22 +17,26 @@ constexpr Coord kHeight = 2720, kSite = 460;
 constexpr Coord kNBottom = 235;  // nmos diffusion bottom (kit rows)
 constexpr Coord kPTop = 2485;    // pmos diffusion top
 constexpr Coord kColPitch = 480; // gate column pitch: pads of adjacent columns fit a row (poly.2)
-enum Track { kTn, kTA, kTB, kTp };  // met1 tracks: over nmos, pad row A, pad row B, over pmos
+enum Track { kTn, kTA, kTB, kTp };
+constexpr Coord kNoLicon = -1;  // met1 tracks: over nmos, pad row A, pad row B, over pmos
 enum PadRow { kRowA, kRowB };
 }  // namespace plan
 
 struct Gate {
-  int col;          // column k >= 1, centred at 240 + 480 (k - 1) nm from the axis
+  int col;          // column k >= 1, centred at 240 + 480 (k - 1) nm from the axis; 0 = off-grid
   Coord w;          // channel width, nm
   Coord l = 150;    // channel length, nm
   bool hvt = false; // pfet_01v8_hvt (keepers)
+  Coord x = 0;      // centre (nm from the axis) of an off-grid gate (col 0), e.g. a keeper stack
+  Coord centre() const { return col ? 240 + 480 * (col - 1) : x; }
 };
 
 // One half of a transistor row, from the axis outward: regions[0] is the diffusion shared
 // with the mirror half on the axis, gates[i] lies between regions[i] and regions[i+1].
 struct Row {
   std::vector<Gate> gates;
-  std::vector<Coord> contact_x;  // licon centre per region; 0 = midpoint between its gates
+  std::vector<Coord> contact_x;  // licon centre per region; 0 = midpoint between its gates,
+                                 // kNoLicon = none (the inner node of a series stack)
   Coord end_contact_x = 0;       // licon centre of the outermost region (required)
   std::vector<int> open;         // regions left without a licon (planted faults only)
 };

@@ -1,0 +1,115 @@
+// skedl_dr__s2dr_1: single-rail to dual-rail converter with preset, drive 1.
+// Schematic: cdl/skedl_dr__s2dr_1.cdl. Right half = f rail, left half = its mirror, t rail.
+// x below is in half coordinates (nm from the axis, outward positive).
+//
+// Centre (one strip across the axis, not mirrored in net names but in shape):
+//   nmos   AP | INV2 (AN) | VGND | DM (AP) | VGND | INV1 (A) | AN        gates at -430, 0, +430
+//   pmos   AP | INV2      | VPWR | DM      | VPWR | INV1     | AN
+// The dummy pair sits on the axis, so INV2 (gate AN, left) and the dummy (gate AP, centre) load
+// AN and AP alike, and the drains AP (-770) and AN (+770) are mirror images.
+// Each half, after a diffusion break (difftap.3 = 270):
+//   nmos   D | NA (AN / AP)  | FOOT | NF (CLK) | VGND | NI (D) | X       at 1680, 2285, 2715
+//   pmos VPWR | PK (X, hvt L 0.5) | D | PP (CLK) | VPWR | PI (D) | X
+// Wires per half (identical on both): NA's gate by a li1 bar in pad row A from the AN (f) / AP
+// (t) stripe; D from the nmos contact on met1 Tn to a li1 stripe at 2070 (nmos FOOT region, no
+// contact there) that is the pmos D contact, met1 TB to the inverter pad; X by a full-height
+// li1 stripe at the outer end and met1 Tp to the keeper pad. Shared: CLK on met1 TA across the
+// axis (landing on the CLK pads raised to TA), AN to INV2 on met1 TB, AP to DM by li1 row A.
+#include "cells.hpp"
+#include "skedl/place.hpp"
+#include "skedl/strip.hpp"
+
+namespace skedl::cells {
+using namespace place;
+using namespace place::plan;
+
+namespace {
+// Device sizes from cdl/skedl_dr__s2dr_1.cdl (nm).
+constexpr Coord kWNI1 = 420, kWPI1 = 520, kWNI2 = 420, kWPI2 = 520;  // input buffer
+constexpr Coord kWNDM = 420, kWPDM = 520;                            // dummy pair (gate AP)
+constexpr Coord kWNF = 520, kWNA = 520, kWNI = 420;                  // per rail, nmos
+constexpr Coord kWPP = 520, kWPI = 520;                              // per rail, pmos
+constexpr Coord kWPK = 420, kLPK = 500;                              // keeper, pfet_01v8_hvt
+
+// Centre strip: DM on the axis; VGND/VPWR contacts at 215 = 75 + licon.11 55 + 85; INV gates
+// at 430 = 215 + 85 + licon.11 55 + 75; AN/AP contacts at 770 keep their li1 stripes li.3
+// (170) from the INV pads (430 + 85). Half strips start at 1290 = 770 + 125 (diff end) +
+// difftap.3 270 + 125; keeper at 1680 = 1290 + 85 + licon.11 55 + L/2 250 (poly.7: 265);
+// pmos D contact at 2070 = 1680 + 250 + 55 + 85; CLK at 2410 = 2070 + 85 + li.3 170 + 85 (the
+// D stripe passes the CLK pad); inverter at 2885 = 2410 + 475, so the 0.52 um CLK foot's
+// diffusion keeps 250 (poly.7) past its gate before stepping down (poly.4, 75) to the 0.42 um
+// inverter; VGND/VPWR at 2650 between them; X at 3365 (>= 2885 + 85 + li.3 170 + 85, the X
+// stripe passes the inverter pad; 3365 puts the X pins on the li1 grid).
+constexpr Coord kInv = 430, kSideC = 215, kMidOut = 770;
+constexpr Coord kStart = 1290, kColR = 1680, kPD = 2070, kColQ = 2410, kRailC = 2650, kColP = 2885, kX = 3365;
+
+void build(Library& lib, const Faults&) {
+  Cell& c = lib.new_cell("skedl_dr__s2dr_1");
+  const Coord W = 16 * kSite, axis = W / 2;
+  Half right(c, axis, +1), left(c, axis, -1);
+
+  // Centre strip, drawn once (right half coordinates, negative = t side).
+  const Gate nI2{0, kWNI2}, nDM{0, kWNDM}, nI1{0, kWNI1}, pI2{0, kWPI2}, pDM{0, kWPDM}, pI1{0, kWPI1};
+  const std::vector<Coord> cx = {-kMidOut, -kSideC, kSideC, kMidOut}, gx = {-kInv, 0, kInv};
+  strip(right, {{nI2, nDM, nI1}, cx, gx}, true, {1, 2});
+  strip(right, {{pI2, pDM, pI1}, cx, gx}, false, {1, 2});
+  pad_column(right, -kInv, &nI2, &pI2, kRowB);
+  pad_column(right, 0, &nDM, &pDM, kRowA);
+  pad_column(right, kInv, &nI1, &pI1, kRowB);
+  right.li(-kMidOut - 85, 280, -kMidOut + 85, 2440);  // AP stripe
+  right.li(kMidOut - 85, 280, kMidOut + 85, 2440);    // AN stripe
+  right.li(-kMidOut - 85, 870, 85, 1200);             // AP to the DM pad, row A
+  right.mcon(-kInv, kTB);                             // AN to INV2's pad, met1 TB
+  right.mcon(kMidOut, kTB);
+  right.met1(-kInv, kMidOut, kTB);
+  right.li(145, 1480, kInv + 85, 1810);               // pin A: INV1 pad out to the li1 grid
+  right.met1(-kColQ, kColQ, kTA);                     // CLK across the axis
+
+  const Gate nA{0, kWNA}, nF{0, kWNF}, nI{0, kWNI}, pK{0, kWPK, kLPK, true}, pP{0, kWPP}, pI{0, kWPI};
+  for (Half* h : {&right, &left}) {
+    strip(*h, {{nA, nF, nI}, {kStart, kNoContact, kRailC, kX}, {kColR, kColQ, kColP}}, true, {2});
+    strip(*h, {{pK, pP, pI}, {kStart, kPD, kRailC, kX}, {kColR, kColQ, kColP}}, false, {0, 2});
+    pad_column(*h, kColR, &nA, &pK, kRowA, kRowB, true);
+    pad_column(*h, kColQ, &nF, &pP, kRowA);
+    pad_column(*h, kColP, &nI, &pI, kRowB);
+    // NA gate from the AN (f) / AP (t) stripe: li1 bar in pad row A.
+    h->li(kMidOut - 85, 870, kColR + 85, 1200);
+    // D: nmos contact on Tn to the stripe at kPD (pmos contact), TB to the inverter pad.
+    h->mcon(kStart, kTn);
+    h->mcon(kPD, kTn);
+    h->met1(kStart, kPD, kTn);
+    h->li(kPD - 85, 330, kPD + 85, 2440);
+    h->mcon(kPD, kTB);
+    h->mcon(kColP, kTB);
+    h->met1(kPD, kColP, kTB);
+    // CLK: pad raised to track TA (li1 over the mcon), li1 in row A out to the pin point.
+    h->li(kColQ - 85, 870, kColQ + 85, 1390);
+    h->li(kColQ - 85, 870, kColQ + 205, 1200);  // to x = axis +- 2.53 um
+    h->mcon(kColQ, kTA);
+    // X: full-height stripe, keeper pad up to Tp, met1 Tp.
+    h->li(kX - 85, 280, kX + 85, 2440);
+    h->li(kColR - 85, 1480, kColR + 85, 2340);
+    h->mcon(kColR, kTp);
+    h->mcon(kX, kTp);
+    h->met1(kColR, kX, kTp);
+  }
+  c.add_label({"D_T", layer("li1"), left.abs(kPD - 85, 1000, kPD + 85, 1170)});
+  c.add_label({"D_F", layer("li1"), right.abs(kPD - 85, 1000, kPD + 85, 1170)});
+
+  draw_frame(c, W, {{kColR - kLPK / 2, kColR + kLPK / 2}});
+  auto pin = [&](const std::string& n, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
+    c.add_pin({n, layer("li1"), r, d, u, false});
+  };
+  pin("A", right.abs(145, 1480, kInv + 85, 1810), PinDir::Input);  // over x = axis + 0.23 um
+  pin("CLK", right.abs(kColQ - 85, 870, kColQ + 205, 1200), PinDir::Input, PinUse::Clock);
+  pin("X_T", left.abs(kX - 85, 280, kX + 85, 2440), PinDir::Output);
+  pin("X_F", right.abs(kX - 85, 280, kX + 85, 2440), PinDir::Output);
+  c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});
+  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
+  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
+  c.add_pin({"VPWR", layer("met1"), {0, 2480, W, 2960}, PinDir::InOut, PinUse::Power, true});
+}
+
+const Register reg({"skedl_dr__s2dr_1", build, {}});
+}  // namespace
+}  // namespace skedl::cells

@@ -1,0 +1,96 @@
+"""Dual-rail view of a cell function (char/functions.py): rail names, codes, rail outputs.
+
+An input pair is valid (`1`: _T=1, `0`: _F=1), null (None: both rails 0, as in precharge) or
+invalid (both rails 1). In evaluate a domino rail fires once its value is decided by the inputs
+present: X_T fires iff the function is 1 for every completion of the null inputs, X_F iff it is
+0 for every completion (the monotone ternary extension the pull-down networks implement).
+"""
+import itertools
+
+from .functions import FUNCTIONS
+
+CLK = "CLK"
+
+
+def spec(cell):
+    return FUNCTIONS[cell]
+
+
+def rails(name):
+    return f"{name}_T", f"{name}_F"
+
+
+def input_rails(cell):
+    return [r for n in spec(cell)[0] for r in rails(n)]
+
+
+def output_rails(cell):
+    return [r for n in spec(cell)[1] for r in rails(n)]
+
+
+def valid_codes(cell):
+    return list(itertools.product((0, 1), repeat=len(spec(cell)[0])))
+
+
+def codes_with_null(cell):
+    return list(itertools.product((None, 0, 1), repeat=len(spec(cell)[0])))
+
+
+def rail_levels(cell, code):
+    """{input rail: 0/1} for a code of 0/1/None per input."""
+    out = {}
+    for name, v in zip(spec(cell)[0], code):
+        t, f = rails(name)
+        out[t], out[f] = int(v == 1), int(v == 0)
+    return out
+
+
+def fired(cell, code):
+    """{output rail: 0/1} in evaluate for a code of 0/1/None per input (see module doc)."""
+    _, outs, func = spec(cell)
+    free = [k for k, v in enumerate(code) if v is None]
+    values = []
+    for fill in itertools.product((0, 1), repeat=len(free)):
+        c = list(code)
+        for k, v in zip(free, fill):
+            c[k] = v
+        values.append(func(*c))
+    res = {}
+    for k, name in enumerate(outs):
+        t, f = rails(name)
+        res[t] = int(all(v[k] for v in values))
+        res[f] = int(not any(v[k] for v in values))
+    return res
+
+
+def clock_arcs(cell):
+    """{output rail: [codes that fire it]} (CLK rise -> rail rise, then CLK fall -> rail fall)."""
+    return {r: [c for c in valid_codes(cell) if fired(cell, c)[r]] for r in output_rails(cell)}
+
+
+def data_arcs(cell):
+    """{(input rail, output rail): [codes]}: with that input null the rail stays low, with the
+    input at the code's value (the other inputs as in the code) it fires."""
+    out = {}
+    for code in valid_codes(cell):
+        after = fired(cell, code)
+        for k, name in enumerate(spec(cell)[0]):
+            before = fired(cell, code[:k] + (None,) + code[k + 1:])
+            pin = rails(name)[0 if code[k] else 1]
+            for r in output_rails(cell):
+                if after[r] and not before[r]:
+                    out.setdefault((pin, r), []).append(code)
+    return out
+
+
+def liberty_function(cell, rail):
+    """Liberty function of an output rail: CLK & (sum of the minimal rail products firing it)."""
+    terms = []
+    for code in codes_with_null(cell):
+        if fired(cell, code)[rail]:
+            terms.append(frozenset(rails(n)[0 if v else 1]
+                                   for n, v in zip(spec(cell)[0], code) if v is not None))
+    minimal = sorted({tuple(sorted(t)) for t in terms if not any(o < t for o in terms)})
+    expr = " | ".join("&".join(t) if len(t) == 1 or len(minimal) == 1 else "(" + "&".join(t) + ")"
+                      for t in minimal)
+    return f"{CLK}&({expr})"
