@@ -51,7 +51,7 @@ include verify/verify.mk
 include block/block.mk
 include emit/emit.mk
 
-test: all venv
+test: all venv pex
 	cd $(BUILD)/cmake && ctest --output-on-failure
 	$(PY) -m pytest -q tests
 
