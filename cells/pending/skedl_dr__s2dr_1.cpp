@@ -8,12 +8,13 @@
 // The dummy pair sits on the axis, so INV2 (gate AN, left) and the dummy (gate AP, centre) load
 // AN and AP alike, and the drains AP (-770) and AN (+770) are mirror images.
 // Each half, after a diffusion break (difftap.3 = 270):
-//   nmos   D | NA (AN / AP)  | FOOT | NF (CLK) | VGND | NI (D) | X       at 1680, 2285, 2715
-//   pmos VPWR | PK (X, hvt L 0.5) | D | PP (CLK) | VPWR | PI (D) | X
+//   nmos   D | NA (AN / AP)  | FOOT | NF (CLK) | VGND | NI (D) | X       gates at 1680, 2420, 2895
+//   pmos VPWR | PK2 (X) | KS | PK1 (X) | D | PP (CLK) | VPWR | PI (D) | X   (PK* hvt stack)
+//        at 1290, 1505, -, 1865, 2080, 2420, 2650, 2895, 3365
 // Wires per half (identical on both): NA's gate by a li1 bar in pad row A from the AN (f) / AP
 // (t) stripe; D from the nmos contact on met1 Tn to a li1 stripe at 2070 (nmos FOOT region, no
 // contact there) that is the pmos D contact, met1 TB to the inverter pad; X by a full-height
-// li1 stripe at the outer end and met1 Tp to the keeper pad. Shared: CLK on met1 TA across the
+// li1 stripe at the outer end and met1 Tp to the keeper stack's shared pad (row B). Shared: CLK on met1 TA across the
 // axis (landing on the CLK pads raised to TA), AN to INV2 on met1 TB, AP to DM by li1 row A.
 #include "cells.hpp"
 #include "skedl/place.hpp"
@@ -29,19 +30,23 @@ constexpr Coord kWNI1 = 420, kWPI1 = 520, kWNI2 = 420, kWPI2 = 520;  // input bu
 constexpr Coord kWNDM = 420, kWPDM = 520;                            // dummy pair (gate AP)
 constexpr Coord kWNF = 520, kWNA = 520, kWNI = 420;                  // per rail, nmos
 constexpr Coord kWPP = 520, kWPI = 520;                              // per rail, pmos
-constexpr Coord kWPK = 420, kLPK = 500;                              // keeper, pfet_01v8_hvt
+constexpr Coord kWPK = 420, kLPK = 150;                              // keeper stack, pfet_01v8_hvt x 2
 
 // Centre strip: DM on the axis; VGND/VPWR contacts at 215 = 75 + licon.11 55 + 85; INV gates
 // at 430 = 215 + 85 + licon.11 55 + 75; AN/AP contacts at 770 keep their li1 stripes li.3
 // (170) from the INV pads (430 + 85). Half strips start at 1290 = 770 + 125 (diff end) +
-// difftap.3 270 + 125; keeper at 1680 = 1290 + 85 + licon.11 55 + L/2 250 (poly.7: 265);
-// pmos D contact at 2070 = 1680 + 250 + 55 + 85; CLK at 2410 = 2070 + 85 + li.3 170 + 85 (the
-// D stripe passes the CLK pad); inverter at 2885 = 2410 + 475, so the 0.52 um CLK foot's
-// diffusion keeps 250 (poly.7) past its gate before stepping down (poly.4, 75) to the 0.42 um
-// inverter; VGND/VPWR at 2650 between them; X at 3365 (>= 2885 + 85 + li.3 170 + 85, the X
-// stripe passes the inverter pad; 3365 puts the X pins on the li1 grid).
+// difftap.3 270 + 125; NA (nmos) at 1680. Keeper stack (issue 5, reports/keeper.md: two
+// pfet_01v8_hvt W 0.42 L 0.15 in series, as in and2_1): fingers at 1505 = 1290 + 85 +
+// licon.11 55 + 75 and 1865 = 1505 + 360 (150 + poly.2 210), inner node uncontacted, one
+// shared poly pad in row B at 1685; pmos D contact at 2080 = 1865 + 75 + 55 + 85; CLK at
+// 2420 = 2080 + 85 + li.3 170 + 85 (the D stripe passes the CLK pad); inverter at 2895 =
+// 2420 + 475, so the 0.52 um CLK foot's diffusion keeps 250 (poly.7) past its gate before
+// stepping down (poly.4, 75) to the 0.42 um inverter; VGND/VPWR at 2650 between them; X at
+// 3365 (>= 2895 + 85 + li.3 170 + 85, the X stripe passes the inverter pad; 3365 puts the X
+// pins on the li1 grid).
 constexpr Coord kInv = 430, kSideC = 215, kMidOut = 770;
-constexpr Coord kStart = 1290, kColR = 1680, kPD = 2070, kColQ = 2410, kRailC = 2650, kColP = 2885, kX = 3365;
+constexpr Coord kStart = 1290, kColR = 1680, kPD = 2080, kColQ = 2420, kRailC = 2650, kColP = 2895, kX = 3365;
+constexpr Coord kK0 = 1505, kK1 = 1865, kKPad = (kK0 + kK1) / 2;  // keeper fingers, shared pad
 
 void build(Library& lib, const Faults&) {
   Cell& c = lib.new_cell("skedl_dr__s2dr_1");
@@ -62,14 +67,25 @@ void build(Library& lib, const Faults&) {
   right.mcon(-kInv, kTB);                             // AN to INV2's pad, met1 TB
   right.mcon(kMidOut, kTB);
   right.met1(-kInv, kMidOut, kTB);
-  right.li(145, 1480, kInv + 85, 1810);               // pin A: INV1 pad out to the li1 grid
+  right.li(145, 1480, kInv + 85, 1810);               // INV1 pad out to the li1 grid
+  // Pin A: INV1's pad li1 (row B, under met1 TB) extended down to 0.78 um, so the router lands
+  // an mcon and met1 between the VGND rail and track TA (met1.2 to both; no Tn in the centre).
+  right.li(kInv - 85, 780, kInv + 85, 1480);
   right.met1(-kColQ, kColQ, kTA);                     // CLK across the axis
 
   const Gate nA{0, kWNA}, nF{0, kWNF}, nI{0, kWNI}, pK{0, kWPK, kLPK, true}, pP{0, kWPP}, pI{0, kWPI};
   for (Half* h : {&right, &left}) {
     strip(*h, {{nA, nF, nI}, {kStart, kNoContact, kRailC, kX}, {kColR, kColQ, kColP}}, true, {2});
-    strip(*h, {{pK, pP, pI}, {kStart, kPD, kRailC, kX}, {kColR, kColQ, kColP}}, false, {0, 2});
-    pad_column(*h, kColR, &nA, &pK, kRowA, kRowB, true);
+    strip(*h, {{pK, pK, pP, pI}, {kStart, kNoContact, kPD, kRailC, kX}, {kK0, kK1, kColQ, kColP}},
+          false, {0, 3});
+    pad_column(*h, kColR, &nA, nullptr, kRowA);
+    // Keeper stack: one poly pad in row B under both fingers (licon.8 around its licon), the
+    // fingers rise from it to the pmos row (poly.2 between them).
+    const Rect kp = pad_li_at(kKPad, kRowB);
+    h->rect("poly", kK0 - kLPK / 2, kp.y0, kK1 + kLPK / 2, kp.y1);
+    h->rect("poly", kK0 - kLPK / 2, kp.y1, kK0 + kLPK / 2, kPTop - kWPK);
+    h->rect("poly", kK1 - kLPK / 2, kp.y1, kK1 + kLPK / 2, kPTop - kWPK);
+    h->rect("licon1", kKPad - 85, kp.y0 + 80, kKPad + 85, kp.y1 - 80);
     pad_column(*h, kColQ, &nF, &pP, kRowA);
     pad_column(*h, kColP, &nI, &pI, kRowB);
     // NA gate from the AN (f) / AP (t) stripe: li1 bar in pad row A.
@@ -88,19 +104,19 @@ void build(Library& lib, const Faults&) {
     h->mcon(kColQ, kTA);
     // X: full-height stripe, keeper pad up to Tp, met1 Tp.
     h->li(kX - 85, 280, kX + 85, 2440);
-    h->li(kColR - 85, 1480, kColR + 85, 2340);
-    h->mcon(kColR, kTp);
+    h->li(kKPad - 85, 1480, kKPad + 85, 2340);
+    h->mcon(kKPad, kTp);
     h->mcon(kX, kTp);
-    h->met1(kColR, kX, kTp);
+    h->met1(kKPad, kX, kTp);
   }
   c.add_label({"D_T", layer("li1"), left.abs(kPD - 85, 1000, kPD + 85, 1170)});
   c.add_label({"D_F", layer("li1"), right.abs(kPD - 85, 1000, kPD + 85, 1170)});
 
-  draw_frame(c, W, {{kColR - kLPK / 2, kColR + kLPK / 2}});
+  draw_frame(c, W, {{kK0 - kLPK / 2, kK1 + kLPK / 2}});
   auto pin = [&](const std::string& n, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
     c.add_pin({n, layer("li1"), r, d, u, false});
   };
-  pin("A", right.abs(145, 1480, kInv + 85, 1810), PinDir::Input);  // over x = axis + 0.23 um
+  pin("A", right.abs(kInv - 85, 780, kInv + 85, 1810), PinDir::Input);
   pin("CLK", right.abs(kColQ - 85, 870, kColQ + 205, 1200), PinDir::Input, PinUse::Clock);
   pin("X_T", left.abs(kX - 85, 280, kX + 85, 2440), PinDir::Output);
   pin("X_F", right.abs(kX - 85, 280, kX + 85, 2440), PinDir::Output);
