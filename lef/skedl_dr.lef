@@ -303,6 +303,150 @@ MACRO skedl_dr__cnor_1
       RECT 1.295 0.610 1.585 2.340 ;
   END
 END skedl_dr__cnor_1
+MACRO skedl_dr__or2_1
+  CLASS CORE ;
+  FOREIGN skedl_dr__or2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.520 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.475 0.780 1.645 1.200 ;
+    END
+  END A_F
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.395 0.780 3.565 1.200 ;
+    END
+  END A_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.955 0.780 2.125 1.200 ;
+    END
+  END B_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.875 0.780 4.045 1.200 ;
+    END
+  END B_T
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.390000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.435 0.780 3.085 1.200 ;
+        RECT 2.675 1.200 2.845 1.390 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 5.710 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 5.520 2.960 ;
+    END
+  END VPWR
+  PIN X_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.366600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.175 0.280 0.345 2.440 ;
+    END
+  END X_F
+  PIN X_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.366600 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.175 0.280 5.345 2.440 ;
+    END
+  END X_T
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 5.520 0.085 ;
+      RECT 0.000 2.635 5.520 2.805 ;
+      RECT 0.515 1.480 0.685 1.810 ;
+      RECT 0.755 0.085 0.925 0.870 ;
+      RECT 0.755 0.870 1.165 1.040 ;
+      RECT 0.995 1.040 1.165 1.200 ;
+      RECT 0.995 2.110 1.165 2.635 ;
+      RECT 1.235 0.280 1.405 0.610 ;
+      RECT 1.475 1.480 1.645 2.340 ;
+      RECT 1.715 0.280 1.885 0.610 ;
+      RECT 1.955 1.480 2.125 2.440 ;
+      RECT 2.195 0.280 2.365 0.610 ;
+      RECT 2.675 0.085 2.845 0.610 ;
+      RECT 2.675 2.110 2.845 2.635 ;
+      RECT 3.155 0.280 3.325 0.610 ;
+      RECT 3.395 1.480 3.565 2.440 ;
+      RECT 3.635 0.280 3.805 0.610 ;
+      RECT 3.875 1.480 4.045 2.340 ;
+      RECT 4.115 0.280 4.285 0.610 ;
+      RECT 4.355 0.870 4.525 1.390 ;
+      RECT 4.355 2.110 4.525 2.635 ;
+      RECT 4.595 0.085 4.765 0.610 ;
+      RECT 4.835 1.480 5.005 1.810 ;
+    LAYER met1 ;
+      RECT 0.115 2.110 1.705 2.340 ;
+      RECT 0.455 1.530 2.185 1.760 ;
+      RECT 0.565 0.380 1.945 0.610 ;
+      RECT 0.565 0.610 0.795 1.530 ;
+      RECT 0.935 1.160 4.585 1.390 ;
+      RECT 3.335 1.530 5.065 1.760 ;
+      RECT 3.575 0.380 4.955 0.610 ;
+      RECT 3.815 2.110 5.405 2.340 ;
+      RECT 4.725 0.610 4.955 1.530 ;
+  END
+END skedl_dr__or2_1
 MACRO skedl_dr__xor2_1
   CLASS CORE ;
   FOREIGN skedl_dr__xor2_1 ;

@@ -30,6 +30,34 @@ module skedl_dr__and2_1 (A_T, A_F, B_T, B_F, CLK, X_T, X_F);
   endspecify
 endmodule
 
+module skedl_dr__or2_1 (A_T, A_F, B_T, B_F, CLK, X_T, X_F);
+  input CLK, A_T, A_F, B_T, B_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A_T or A_F or B_T or B_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A_T & A_F) | (B_T & B_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | ((A_T | B_T));
+      q_x_f = q_x_f | ((A_F&B_F));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.2925, 0.2202);
+    (A_F => X_F) = (0.2841, 0.2841);
+    (B_F => X_F) = (0.2891, 0.2891);
+    (CLK => X_T) = (0.2511, 0.2082);
+    (B_T => X_T) = (0.2489, 0.2489);
+    (A_T => X_T) = (0.2492, 0.2492);
+  endspecify
+endmodule
+
 module skedl_dr__xor2_1 (A_T, A_F, B_T, B_F, CLK, X_T, X_F);
   input CLK, A_T, A_F, B_T, B_F;
   output X_T, X_F;

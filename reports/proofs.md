@@ -1,7 +1,7 @@
 # Proofs after extraction
 
 Regenerate: `make proofs` (runs `python -m char.proofs` on build/pex/*.spice); raw rows in
-reports/proofs.csv. Run time 27 s.
+reports/proofs.csv. Run time 45 s.
 
 Method: each cell's extracted netlist (Magic, capacitance) runs every valid dual-rail input
 code in a de Bruijn order, so every ordered pair of codes occurs with a precharge between them
@@ -23,6 +23,9 @@ quiet output rail below 10 % VDD.
 | skedl_dr__and2_1 | tt | 17/17 | 142.9-216.8 | 164.8 | +53.4 | 26.83-29.54 | 9.19 % | 2.33 % |
 | skedl_dr__and2_1 | ss | 17/17 | 204.1-334.2 | 248.4 | +94.6 | 23.89-26.20 | 8.81 % | 2.27 % |
 | skedl_dr__and2_1 | ff | 17/17 | 105.0-150.8 | 117.5 | +32.5 | 28.76-31.58 | 8.95 % | 2.31 % |
+| skedl_dr__or2_1 | tt | 17/17 | 142.9-216.8 | 164.8 | -51.6 | 26.83-29.54 | 9.19 % | 2.58 % |
+| skedl_dr__or2_1 | ss | 17/17 | 204.1-334.2 | 248.4 | -91.5 | 23.89-26.20 | 8.81 % | 2.50 % |
+| skedl_dr__or2_1 | ff | 17/17 | 105.0-150.8 | 117.5 | -31.4 | 28.76-31.58 | 8.95 % | 2.56 % |
 | skedl_dr__xor2_1 | tt | 17/17 | 236.6-239.0 | 130.9 | -0.1 | 31.54-32.36 | 2.54 % | 0.83 % |
 | skedl_dr__xor2_1 | ss | 17/17 | 373.0-377.3 | 200.1 | -0.2 | 28.34-29.07 | 2.50 % | 0.81 % |
 | skedl_dr__xor2_1 | ff | 17/17 | 162.3-163.9 | 94.8 | -0.1 | 33.47-34.33 | 2.49 % | 0.81 % |
@@ -31,6 +34,7 @@ quiet output rail below 10 % VDD.
 | cell | glitch survived at ff_n40C_1v95 (1 ns) | spec glitch passes |
 |---|---|---|
 | skedl_dr__and2_1 | 0.9 V | yes |
+| skedl_dr__or2_1 | 0.9 V | yes |
 | skedl_dr__xor2_1 | 0.9 V | yes |
 
 ## The kit's static cells measured the same way (tt, same code pairs, same load)
