@@ -4,7 +4,7 @@
 //   column            c1   c2    c3    c4    c5  | c6   c7   c8
 //   nmos (t)  VGND CLK T1 A2_T N1 A1_T D_T B1_T T2 CLK VGND ........... D_T X_T
 //   nmos (f)  VGND CLK F1 A1_F N2 A2_F F2 CLK VGND | N2 B1_F D_F dmy VGND D_F X_F
-//   pmos      VPWR CLK D  keeper(X) VPWR .................................. D X
+//   pmos      VPWR CLK D  keeper stack(X) VPWR .................................. D X
 // The t pull-down (A1-A2 series || B1, a CLK foot each) is one chain from the axis. The f
 // pull-down has three devices on N2 (B1_F above A1_F || A2_F), so no single chain from the
 // axis holds it: A1_F/A2_F and their feet stay in the axis chain, B1_F, the dummy (gate VGND)
@@ -32,7 +32,8 @@ namespace {
 constexpr Coord kWn = 520;        // pull-down stacks, CLK feet, dummy
 constexpr Coord kWnInv = 420;     // XNIT/XNIF
 constexpr Coord kWpPre = 520;     // XPPT/XPPF
-constexpr Coord kWpKeep = 420, kLpKeep = 500;  // XPKT/XPKF (hvt)
+constexpr Coord kWpKeep = 420, kLpKeep = 150;  // XPKT/XPKF + XPKT2/XPKF2 (hvt), in series
+constexpr Coord kKeeper0 = 1020, kKeeper1 = 1380;  // keeper stack gate centres, as the AND2
 constexpr Coord kWpInv = 520;     // XPIT/XPIF
 constexpr Coord kL = 150;
 
@@ -70,10 +71,16 @@ void build_a21o_layout(Library& lib, const std::string& name, bool dual) {
   const Island isl_f{kIslandStart, {{6, kWn, kL}, {7, kWn, kL}, {8, kWnInv, kL}}, {}, kX};
   Row cols_f = nrow_f;  // every f nmos gate, for the poly columns
   cols_f.gates.insert(cols_f.gates.end(), isl_f.gates.begin(), isl_f.gates.end());
-  const Row prow{{{1, kWpPre, kL}, {3, kWpKeep, kLpKeep, true}, {8, kWpInv, kL}}, {0, 720, 1680}, kX, {}};
-  const std::vector<Column> cols_t = {{1, kRowA}, {2, kRowA}, {3, kRowA, kRowB, true}, {4, kRowA},
+  // pmos: precharge (c1), keeper = two pfet_01v8_hvt in series at x = 1020 and 1380 nm (as the
+  // AND2: reports/keeper.md), their inner node uncontacted; output inverter (c8).
+  const Row prow{{{1, kWpPre, kL},
+                  {0, kWpKeep, kLpKeep, true, kKeeper0},
+                  {0, kWpKeep, kLpKeep, true, kKeeper1},
+                  {8, kWpInv, kL}},
+                 {0, 720, kNoLicon, 1680}, kX, {}};
+  const std::vector<Column> cols_t = {{1, kRowA}, {2, kRowA}, {3, kRowA}, {4, kRowA},
                                       {5, kRowA}, {8, kRowB}};
-  const std::vector<Column> cols_fc = {{1, kRowA}, {2, kRowA}, {3, kRowA, kRowB, true}, {4, kRowA},
+  const std::vector<Column> cols_fc = {{1, kRowA}, {2, kRowA}, {3, kRowA}, {4, kRowA},
                                        {6, kRowA}, {7, kRowA}, {8, kRowB}};
 
   Half right(c, axis, +1), left(c, axis, -1);
@@ -83,14 +90,21 @@ void build_a21o_layout(Library& lib, const std::string& name, bool dual) {
   nmos_island(right, isl_f, {2});
   right.columns(cols_f, prow, cols_fc);
   for (Half* h : {&right, &left}) {
-    h->pmos_row(prow, {0, 2});
+    h->pmos_row(prow, {0, 3});
     // D: nmos track -> vertical at kDv -> pad-B track -> pmos stub (720) and inverter pad (c8).
     h->rect("met1", kDv - 115, 380, kDv + 115, 1760);
     h->met1(720, 3600, kTB);
     h->li(635, 1480, 805, 2440);
     h->mcon(720, kTB);
     h->mcon(3600, kTB);
-    // Keeper gate from X: pad B of c3 up to Tp, Tp to the X stripe.
+    // Keeper stack: one poly pad in row B under both fingers (licon.8 around the licon at
+    // 1200), the fingers rise from it to the pmos row (poly.2 between them), as the AND2.
+    const Coord k0 = kKeeper0 - kLpKeep / 2, k1 = kKeeper1 + kLpKeep / 2;
+    h->rect("poly", k0, 1480, k1, 1810);
+    h->rect("poly", k0, 1810, k0 + kLpKeep, 2485 - kWpKeep);
+    h->rect("poly", k1 - kLpKeep, 1810, k1, 2485 - kWpKeep);
+    h->rect("licon1", 1115, 1560, 1285, 1730);
+    // Keeper gates from X: the pad's li1 up to Tp, Tp to the X stripe.
     h->li(1115, 1480, 1285, 2340);
     h->mcon(1200, kTp);
     h->met1(1200, kX, kTp);
@@ -138,7 +152,7 @@ void build_a21o_layout(Library& lib, const std::string& name, bool dual) {
   // B1_F's pad (c6) reaches out to the routing-grid point x = 2530.
   right.li(2445, kPinY0, 2725, 1200);
 
-  draw_frame(c, W, {{1200 - kLpKeep / 2, 1200 + kLpKeep / 2}});
+  draw_frame(c, W, {{kKeeper0 - kLpKeep / 2, kKeeper1 + kLpKeep / 2}});
 
   auto pin = [&](const std::string& pname, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
     c.add_pin({n(pname), layer("li1"), r, d, u, false});

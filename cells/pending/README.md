@@ -3,10 +3,13 @@
 CMake builds only cells/*.cpp; a description here is kept for the next session and is not
 registered. Each one waits for a named reason:
 
-- skedl_dr__a21o_1.cpp, skedl_dr__o21a_1.cpp (+ a21o.hpp): DRC/LVS clean against the previous
-  CDL, balanced (X 0.19 %, D 0.02 %), but their supply charge per cycle after extraction has
-  NED 15.5 % (schematic 11.3 %), above the 10 % spec of README.md; they still draw the old
-  single L 0.5 keeper, not the family's 2-device stack (cdl/).
+- skedl_dr__a21o_1.cpp, skedl_dr__o21a_1.cpp (+ a21o.hpp): keeper redrawn as the 2-device
+  stack; 18 sites; DRC 0 (row, mirrored), abut 0, LVS match, X 0.19 % / D 0.02 % balance, 65/65
+  vectors, ff glitch spec met; but supply charge per cycle after extraction has NED 15.5 %
+  (schematic 11.3 %), above the 10 % spec of README.md. Cause: the f rail's series-stack middle
+  node N2 and its two feet are charged from D_F whenever B1_F and A1_F/A2_F are on while CLK is
+  low (200 ps before evaluate, 100 ps after), and keep that charge into the next cycle. Needs a
+  circuit change (issue 5), e.g. precharging N2 as the xor2/mux2 networks do.
 - skedl_dr__s2dr_1.cpp: keeper redrawn as the 2-device stack; DRC 0 (row, mirrored), abut 0,
   LVS match, X 0.06 % / D 0.02 % balance, rails correct after extraction at tt/ss/ff (CLK->X
   176 ps tt). Waits for a Liberty model of the converter kind (A single-rail, stable from a
