@@ -27,8 +27,8 @@ void build(Library& lib, const Faults&) {
   Half h(c, 0, +1);
   // Region contacts: 380 keeps the AN stripe li.3 (170) from the c2 pad (635); 960 between
   // c2 and c3; 1440 between c3 and c4; the pmos end 1900 = c4 edge 1755 + licon.11 55 + 85 (+5).
-  const Strip n{{{2, kWN1}, {3, kWN2}}, {380, 960, 1440}};
-  const Strip p{{{2, kWP1}, {3, kWP2}, {4, kWP3}}, {380, 960, 1440, 1900}};
+  const Strip n{{{2, kWN1}, {3, kWN2}}, {380, 960, 1440}, {}};
+  const Strip p{{{2, kWP1}, {3, kWP2}, {4, kWP3}}, {380, 960, 1440, 1900}, {}};
   strip(h, n, true, {1});
   strip(h, p, false, {1, 3});
   h.columns(gates_row(n.gates), gates_row(p.gates), {{2, kRowA}, {3, kRowB}, {4, kRowA, kRowB}});

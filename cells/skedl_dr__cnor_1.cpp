@@ -28,8 +28,8 @@ void build(Library& lib, const Faults&) {
   Half h(c, 0, +1);
   // nmos ends: 960 = c3 edge 1125 - licon.11 55 - 85 (-25); 2070 puts the Y pin stub on the
   // li1 grid x = 2.07 um (poly.7: 2070 + 125 - 1755 >= 250). pmos ends 480 / 2400 likewise.
-  const Strip n{{{3, kWNF}, {4, kWNT}}, {960, 1440, 2070}};
-  const Strip p{{{2, kWPT1}, {3, kWPF1}, {4, kWPT2}, {5, kWPF2}}, {480, kNoContact, 1440, kNoContact, 2400}};
+  const Strip n{{{3, kWNF}, {4, kWNT}}, {960, 1440, 2070}, {}};
+  const Strip p{{{2, kWPT1}, {3, kWPF1}, {4, kWPT2}, {5, kWPF2}}, {480, kNoContact, 1440, kNoContact, 2400}, {}};
   strip(h, n, true, {1});
   strip(h, p, false, {0, 4});
   h.columns(gates_row(n.gates), gates_row(p.gates),

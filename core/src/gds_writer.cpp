@@ -84,6 +84,16 @@ void write_boundary(Stream& s, GdsLD ld, const Polygon& p) {
   s.empty(ENDEL);
 }
 
+// Pin or net name as GDS text at the rectangle's centre (the kit's label purpose).
+void write_text(Stream& s, GdsLD ld, const Rect& r, const std::string& text) {
+  s.empty(TEXT);
+  s.i16(LAYER, {ld.layer});
+  s.i16(TEXTTYPE, {ld.datatype});
+  s.xy({{(r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2}});
+  s.str(STRING, text);
+  s.empty(ENDEL);
+}
+
 void write_cell(Stream& s, const Cell& c) {
   s.i16(BGNSTR, kDate);
   s.str(STRNAME, c.name());
@@ -92,24 +102,10 @@ void write_cell(Stream& s, const Cell& c) {
   // The cell box on prBoundary, as Magic writes it from FIXED_BBOX.
   if (c.boundary()) write_boundary(s, info(layer("prBoundary")).drawing, Polygon::from_rect(*c.boundary()));
   for (const Pin& pin : c.pins()) {
-    const LayerInfo& li = info(pin.layer);
-    write_boundary(s, li.pin, Polygon::from_rect(pin.rect));
-    s.empty(TEXT);
-    s.i16(LAYER, {li.label.layer});
-    s.i16(TEXTTYPE, {li.label.datatype});
-    s.xy({{(pin.rect.x0 + pin.rect.x1) / 2, (pin.rect.y0 + pin.rect.y1) / 2}});
-    s.str(STRING, pin.name);
-    s.empty(ENDEL);
+    write_boundary(s, info(pin.layer).pin, Polygon::from_rect(pin.rect));
+    write_text(s, info(pin.layer).label, pin.rect, pin.name);
   }
-  for (const Label& l : c.labels()) {
-    const LayerInfo& li = info(l.layer);
-    s.empty(TEXT);
-    s.i16(LAYER, {li.label.layer});
-    s.i16(TEXTTYPE, {li.label.datatype});
-    s.xy({{(l.rect.x0 + l.rect.x1) / 2, (l.rect.y0 + l.rect.y1) / 2}});
-    s.str(STRING, l.text);
-    s.empty(ENDEL);
-  }
+  for (const Label& l : c.labels()) write_text(s, info(l.layer).label, l.rect, l.text);
   for (const Instance& i : c.instances()) {
     s.empty(SREF);
     s.str(SNAME, i.cell->name());
