@@ -20,3 +20,18 @@ make test   # runs every check
   same way, must exceed 5 times that.
 - Noise: an input glitch of **0.8 V, 1 ns** wide on any low input rail during evaluate at
   ff_n40C_1v95 must leave the quiet output rail below 10 % VDD.
+
+## Other targets (long sweeps and views; their small outputs are committed)
+| target | writes |
+|---|---|
+| `make drc lvs pex abut` | build/{drc,lvs,pex,abut}/ (Magic, Netgen; one process per check) |
+| `make lib verilog` | lib/skedl_dr__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib, verilog/skedl_dr.v |
+| `make proofs` | reports/proofs.md, reports/proofs.csv (all corners) |
+| `make keeper family` | reports/keeper.md (+ plots), reports/family.md (schematic level) |
+| `make char-validate char-bench` | reports/char_validation.md, reports/char_bench.md |
+| `make reports/and2.md reports/cells.md` | the layout reports |
+| `make datasheets` | build/datasheets/<cell>.pdf |
+| `make bench-gds` | a 1,000,000-rectangle GDS: time and peak memory |
+| `make block` | the S-box block through OpenROAD-flow-scripts (block/README.md) |
+
+Layout that is drawn but not yet in the library waits in cells/pending/ (see its README).
