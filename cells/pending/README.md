@@ -14,3 +14,8 @@ registered. Each one waits for a named reason:
   LVS match, X 0.06 % / D 0.02 % balance, rails correct after extraction at tt/ss/ff (CLK->X
   176 ps tt). Waits for a Liberty model of the converter kind (A single-rail, stable from a
   setup before CLK rises until CLK falls): `make lib` refuses cells it cannot model.
+- skedl_dr__maj3_1.cpp: 29 sites, exact mirror, CLK on one poly bar (no metal), every input
+  pin router-accessible; DRC 0, abut 0, LVS match, X 0.00 % / D 0.00 % balance, 65/65 vectors,
+  ff glitch spec met; NED 11.45 % after extraction (schematic 7.5 %) > 10 %. Cause: CLK-foot and
+  stack nodes charged while CLK is low keep that charge into the next code (circuit issue 5;
+  e.g. precharge or reset the feet every cycle).
