@@ -1,11 +1,12 @@
 // skedl_dr__and2_1: dual-rail precharged AND2 (NAND2 with the output rails swapped).
 // Schematic: cdl/skedl_dr__and2_1.cdl. Right half = f rail, left half = its mirror, t rail.
 //
-//   column          c1     c2     c3            c4     c5
+//   column          c1     c2     c3            c4     c5         (14 sites; plan below)
 //   nmos  (f)  VGND CLK F1 A_F D_F B_F F2        CLK VGND D_F X_F   parallel pull-down, 2 feet
 //   nmos  (t)  VGND CLK FT B_T N1  A_T D_T       dmy VGND D_T X_T   series pull-down + dummy
 //   pmos      VPWR CLK  D (wide)  keeper stack(X) VPWR D   X      precharge, hvt keeper, inv
-// D_T and D_F each see two gate edges and one contacted diffusion of the same size; the
+// F1/FT are diffusion-only series nodes. D_T and D_F each see two gate edges and one
+// contacted diffusion of the same size; the
 // dummy nfet (gate VGND) supplies D_T's second edge. Wires of D and X are identical per rail.
 // The same layout with every rail renamed t <-> f is the OR2 (De Morgan), see or2_1.
 #include "and2.hpp"
@@ -15,7 +16,20 @@ namespace skedl::cells {
 using namespace place;
 using namespace place::plan;
 
-constexpr Coord kKeeper0 = 1020, kKeeper1 = 1380;  // keeper stack gate centres (half coords)
+// Horizontal plan of a half (nm from the axis). The input pins (row-A pads of c2 and c3) sit
+// on li1 routing-grid columns (x = 230 + 460 k from the cell edge: 690 and 1610 in a half of
+// 7 sites), and no met1 of the cell lies under or beside them: the dynamic node leaves its
+// nmos contact on li1, rising between the pads (li.3 to both) to the pad-B track TB. D_F
+// rises between c2 and c3 (region 2), D_T between c3 and c4 (region 3); the gates c2..c4 are
+// equally spaced (kPitch) so both regions have the same diffusion, and the c2 pad sits left
+// of its gate (poly jog inside the pad) to free the gap. No met1 runs over the nmos row.
+constexpr Coord kC2 = 720, kPitch = 725, kC3 = kC2 + kPitch, kC4 = kC3 + kPitch;  // gate centres
+constexpr Coord kC5 = 2730;                       // output inverter (poly.2 to the c4 pad)
+constexpr Coord kPadC2 = 720, kPadC3 = 1610, kPadC4 = 2310, kPadC5 = 2520;  // pad licon centres
+constexpr Coord kDF = 1230, kDT = 1950;           // D contacts and li1 rises (regions 2, 3)
+constexpr Coord kVgnd4 = 2385, kXc = 2945;        // region-4 VGND contact, output contact
+constexpr Coord kKeeper0 = 1395, kKeeper1 = 1755;  // keeper stack gate centres (half coords)
+constexpr Coord kKeeperPad = 1570, kPD = 720, kPV = 2250;  // keeper pad; pmos D and VPWR contacts
 
 void build_and2_layout(Library& lib, const std::string& name, const Faults& f, bool dual) {
   Cell& c = lib.new_cell(name);
@@ -24,85 +38,111 @@ void build_and2_layout(Library& lib, const std::string& name, const Faults& f, b
     if (dual && s.size() > 2 && s[s.size() - 2] == '_') s.back() = s.back() == 'T' ? 'F' : 'T';
     return s;
   };
-  const Coord W = 12 * kSite, axis = W / 2;
-  const Row nrow{{{1, 520}, {2, 520}, {3, 520}, {4, 520}, {5, 420}}, {}, 2500, {}};
+  const Coord W = 14 * kSite, axis = W / 2;
+  // nmos: region 1 (the CLK foot's inner node) is left uncontacted, as a series-stack node.
+  const Row nrow{{{1, 520}, {0, 520, 150, false, kC2}, {0, 520, 150, false, kC3}, {0, 520, 150, false, kC4},
+                  {0, 420, 150, false, kC5}},
+                 {0, kNoLicon, kDF, kDT, kVgnd4}, kXc, {}};
   // pmos: precharge (c1), keeper = two pfet_01v8_hvt in series (issue 5: reports/keeper.md)
-  // at x = 1020 and 1380 nm, 360 nm apart (poly.2 between the fingers), their inner node
-  // uncontacted; output inverter (c5).
-  const Row prow{{{1, 520}, {0, 420, 150, true, kKeeper0}, {0, 420, 150, true, kKeeper1}, {5, 520}},
-                 {0, 720, kNoLicon, 1680}, 2500, {}};
-  const std::vector<Column> cols = {{1, kRowA}, {2, kRowA}, {3, kRowA}, {4, kRowA}, {5, kRowB}};
+  // 360 nm apart (poly.2 between the fingers), their inner node uncontacted; inverter (c5).
+  const Row prow{{{1, 520}, {0, 420, 150, true, kKeeper0}, {0, 420, 150, true, kKeeper1},
+                  {0, 520, 150, false, kC5}},
+                 {0, kPD, kNoLicon, kPV}, kXc, {}};
+  const std::vector<Column> cols = {{1, kRowA}};  // c1 (CLK) on the placer grid
 
   Row prow_t = prow;
   if (f.has("keeper_drain_open")) prow_t.open.push_back(1);  // fault: no licon on D_T's pmos diffusion
   Half right(c, axis, +1), left(c, axis, -1);
+  // Pad rows (li1 of a pad, from the placer): A at 870..1200, B at 1480..1810.
+  const Rect pa = right.pad_li(1, kRowA), pb = right.pad_li(1, kRowB);
+  auto pad = [&](Half& h, Coord x, const Rect& p) {  // poly, licon and li1 of a pad at x
+    h.rect("poly", x - 135, p.y0, x + 135, p.y1);
+    h.rect("licon1", x - 85, p.y0 + 80, x + 85, p.y1 - 80);
+    h.li(x - 85, p.y0, x + 85, p.y1);
+  };
   for (Half* h : {&right, &left}) {
     h->nmos_row(nrow, {0, 4});
     h->pmos_row(h == &left ? prow_t : prow, {0, 3});
     h->columns(nrow, prow, cols);
-    // Dynamic node D: nmos contact -> Tn -> vertical -> TB -> pmos stub and inverter pad c5.
-    h->met1(960, 2050, kTn);
-    h->rect("met1", 1965, 380, 2195, 1760);
-    h->met1(720, 2160, kTB);
-    h->li(635, 1480, 805, 2440);
-    h->mcon(720, kTB);
-    h->mcon(2160, kTB);
-    // Keeper stack: one poly pad in row B under both fingers (licon.8 around the licon at
-    // 1200), the fingers rise from it to the pmos row (poly.2 between them).
+    // Input gates c2, c3 and the foot/dummy c4: poly from the nmos row into a row-A pad.
+    for (auto [g, x] : {std::pair{kC2, kPadC2}, {kC3, kPadC3}, {kC4, kPadC4}}) {
+      h->rect("poly", g - 75, 235 + 520, g + 75, pa.y0);
+      h->rect("poly", std::min(g - 75, x - 135), pa.y0, std::max(g + 75, x + 135), pa.y1);
+      pad(*h, x, pa);
+    }
+    // Inverter c5: one poly from nmos to pmos, its pad in row B left of the gate.
+    h->rect("poly", kC5 - 75, 235 + 420, kC5 + 75, 2485 - 520);
+    h->rect("poly", kPadC5 - 135, pb.y0, kC5 + 75, pb.y1);
+    h->rect("licon1", kPadC5 - 85, pb.y0 + 80, kPadC5 + 85, pb.y1 - 80);
+    // Its li1 encloses the licon in x (li.5), not in y: li.3 above the c4 pad's rise to TA,
+    // li.3 to the X stripe.
+    h->li(kPadC5 - 165, pb.y0 + 80, kPadC5 + 165, pb.y1 - 80);
+    // The c2 pad's li1 reaches out to li.3 from D_F's rise, as the c4 pad is to D_T's.
+    h->li(kPadC2, 780, kDF - 85 - 170, pa.y1);
+    // Dynamic node D: TB from the pmos stub over both rises to the inverter pad (same wire in
+    // both halves; each half lands on its own rise).
+    h->met1(kPD, kPadC5, kTB);
+    h->li(kPD - 85, pb.y0, kPD + 85, 2440);
+    h->mcon(kPD, kTB);
+    h->mcon(kPadC5, kTB);
+    // Keeper stack: one poly pad in row B under both fingers, the fingers rise from it to the
+    // pmos row (poly.2 between them); its licon and li1 at kKeeperPad.
     const Coord k0 = kKeeper0 - 75, k1 = kKeeper1 + 75;
-    h->rect("poly", k0, 1480, k1, 1810);
-    h->rect("poly", k0, 1810, k0 + 150, 2485 - 420);
-    h->rect("poly", k1 - 150, 1810, k1, 2485 - 420);
-    h->rect("licon1", 1115, 1560, 1285, 1730);
+    h->rect("poly", k0, pb.y0, k1, pb.y1);
+    h->rect("poly", k0, pb.y1, k0 + 150, 2485 - 420);
+    h->rect("poly", k1 - 150, pb.y1, k1, 2485 - 420);
+    h->rect("licon1", kKeeperPad - 85, pb.y0 + 80, kKeeperPad + 85, pb.y1 - 80);
     // Keeper gates from the output X: the pad's li1 up to Tp, Tp to the X stripe.
-    h->li(1115, 1480, 1285, 2340);
+    h->li(kKeeperPad - 85, pb.y0, kKeeperPad + 85, 2340);
     if (h == &left && f.has("keeper_off"))
-      h->li(1115, 2340, 1285, 2720);  // fault: t keeper gate strapped to VPWR, never on
+      h->li(kKeeperPad - 85, 2340, kKeeperPad + 85, 2720);  // fault: t keeper gate strapped to VPWR, never on
     else
-      h->mcon(1200, kTp);
-    h->met1(1200, 2500, kTp);
-    h->mcon(2500, kTp);
-    h->li(2415, 280, 2585, 2440);  // X: nmos drain to pmos drain
+      h->mcon(kKeeperPad, kTp);
+    h->met1(kKeeperPad, kXc, kTp);
+    h->mcon(kXc, kTp);
+    h->li(kXc - 85, 280, kXc + 85, 2440);  // X: nmos drain to pmos drain
   }
-  right.mcon(960, kTn);  // D_F sits in region 2 of the f row, D_T in region 3 of the t row
-  left.mcon(1440, kTn);
-  if (f.has("xt_metal")) left.rect("met1", 2450, 1000, 2590, 2200);  // fault: extra met1 on X_T only
+  // D_F rises from region 2 of the f row, D_T from region 3 of the t row: same li1 shape.
+  right.li(kDF - 85, 280, kDF + 85, 1730);
+  right.mcon(kDF, kTB);
+  left.li(kDT - 85, 280, kDT + 85, 1730);
+  left.mcon(kDT, kTB);
+  if (f.has("xt_metal")) left.rect("met1", kXc - 70, 1000, kXc + 70, 2200);  // fault: extra met1 on X_T only
   // CLK: poly and li1 bar joining both c1 pads on the axis; met1 TA to the f side's c4 foot.
   const Coord bar = f.has("poly_spacing") ? 380 : 375;  // fault: poly.2 short by 5 nm
   right.rect("poly", -bar, 870, bar, 1200);
   right.li(-325, 780, 325, 1200);   // CLK pin; down to 0.78 um (li.3 above the nmos stubs)
   right.li(-85, 1200, 85, 1390);    // up to track TA
   right.mcon(0, kTA);
-  right.met1(0, 1680, kTA);
-  right.li(1595, 1200, 1765, 1390);  // f side's c4 foot pad up to TA
-  right.mcon(1680, kTA);
-  left.met1(0, 1680, kTA);  // the same CLK wire over the t half (no foot there): D_T sees D_F's
-  c.add_label({n("D_T"), layer("li1"), left.abs(2415 - 1780, 1480, 2585 - 1780, 1650)});
-  c.add_label({n("D_F"), layer("li1"), right.abs(2415 - 1780, 1480, 2585 - 1780, 1650)});
+  right.met1(0, kPadC4, kTA);
+  right.li(kPadC4 - 85, pa.y1, kPadC4 + 85, 1390);  // f side's c4 foot up to TA
+  right.mcon(kPadC4, kTA);
+  left.met1(0, kPadC4, kTA);  // the same CLK wire over the t half (no foot there)
+  c.add_label({n("D_T"), layer("li1"), left.abs(kPD - 85, 1480, kPD + 85, 1650)});
+  c.add_label({n("D_F"), layer("li1"), right.abs(kPD - 85, 1480, kPD + 85, 1650)});
   // t side's dummy gate (c4) to VGND through the region-4 stub.
-  left.li(1595, 870, 2005, 1040);
-  left.li(1835, 280, 2005, 1040);
+  left.li(kVgnd4 - 85, 280, kVgnd4 + 85, 1040);  // overlaps the c4 pad's li1
+  right.li(kVgnd4 - 85, 280, kVgnd4 + 85, pa.y0 - 170);  // the f side's stub as far (li.3)
 
   draw_frame(c, W, {{kKeeper0 - 75, kKeeper1 + 75}});
 
   auto pin = [&](const std::string& pname, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
     c.add_pin({n(pname), layer("li1"), r, d, u, false});
   };
-  // Input pins: the row-A pad li1, extended down to 0.78 um so the router lands an mcon and
-  // met1 between track Tn and track TA (met1.2 to both).
-  auto padpin = [&](Half& h, int col) {
-    Rect p = h.pad_li(col, kRowA);
-    h.li(p.x0, 780, p.x1, p.y0);
-    return h.abs(p.x0, 780, p.x1, p.y1);
+  // Input pins: the row-A pad li1, extended down to 0.78 um so that the grid point y = 0.85 um
+  // is on the pin; no met1 of the cell below TA, so the router's mcon and met1 land there.
+  auto padpin = [&](Half& h, Coord x) {
+    h.li(x - 85, 780, x + 85, pa.y0);
+    return h.abs(x - 85, 780, x + 85, pa.y1);
   };
   const bool swap = f.has("swap_pins");  // fault: A_T and B_T labels exchanged
-  pin(swap ? "B_T" : "A_T", padpin(left, 3), PinDir::Input);
-  pin("A_F", padpin(right, 2), PinDir::Input);
-  pin(swap ? "A_T" : "B_T", padpin(left, 2), PinDir::Input);
-  pin("B_F", padpin(right, 3), PinDir::Input);
+  pin(swap ? "B_T" : "A_T", padpin(left, kPadC3), PinDir::Input);
+  pin("A_F", padpin(right, kPadC2), PinDir::Input);
+  pin(swap ? "A_T" : "B_T", padpin(left, kPadC2), PinDir::Input);
+  pin("B_F", padpin(right, kPadC3), PinDir::Input);
   pin("CLK", right.abs(-325, 780, 325, 1200), PinDir::Input, PinUse::Clock);
-  pin("X_T", left.abs(2415, 870, 2585, 1810), PinDir::Output);
-  pin("X_F", right.abs(2415, 870, 2585, 1810), PinDir::Output);
+  pin("X_T", left.abs(kXc - 85, 870, kXc + 85, 1810), PinDir::Output);
+  pin("X_F", right.abs(kXc - 85, 870, kXc + 85, 1810), PinDir::Output);
   c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});
   c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
   c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
