@@ -5,7 +5,7 @@ MACRO skedl_dr__and2_1
   CLASS CORE ;
   FOREIGN skedl_dr__and2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.520 BY 2.720 ;
+  SIZE 6.440 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A_F
@@ -14,7 +14,7 @@ MACRO skedl_dr__and2_1
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER li1 ;
-        RECT 3.395 0.780 3.565 1.200 ;
+        RECT 3.855 0.780 4.195 1.200 ;
     END
   END A_F
   PIN A_T
@@ -23,7 +23,7 @@ MACRO skedl_dr__and2_1
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER li1 ;
-        RECT 1.475 0.780 1.645 1.200 ;
+        RECT 1.525 0.780 1.695 1.200 ;
     END
   END A_T
   PIN B_F
@@ -32,7 +32,7 @@ MACRO skedl_dr__and2_1
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER li1 ;
-        RECT 3.875 0.780 4.045 1.200 ;
+        RECT 4.745 0.780 4.915 1.200 ;
     END
   END B_F
   PIN B_T
@@ -41,7 +41,7 @@ MACRO skedl_dr__and2_1
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER li1 ;
-        RECT 1.955 0.780 2.125 1.200 ;
+        RECT 2.245 0.780 2.585 1.200 ;
     END
   END B_T
   PIN CLK
@@ -50,8 +50,8 @@ MACRO skedl_dr__and2_1
     ANTENNAGATEAREA 0.390000 ;
     PORT
       LAYER li1 ;
-        RECT 2.435 0.780 3.085 1.200 ;
-        RECT 2.675 1.200 2.845 1.390 ;
+        RECT 2.895 0.780 3.545 1.200 ;
+        RECT 3.135 1.200 3.305 1.390 ;
     END
   END CLK
   PIN VGND
@@ -60,7 +60,7 @@ MACRO skedl_dr__and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.520 0.240 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
     END
   END VGND
   PIN VNB
@@ -76,7 +76,7 @@ MACRO skedl_dr__and2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 5.710 2.910 ;
+        RECT -0.190 1.305 6.630 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -85,64 +85,58 @@ MACRO skedl_dr__and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 5.520 2.960 ;
+        RECT 0.000 2.480 6.440 2.960 ;
     END
   END VPWR
   PIN X_F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
-    ANTENNADIFFAREA 0.366600 ;
+    ANTENNADIFFAREA 0.249100 ;
     PORT
       LAYER li1 ;
-        RECT 5.175 0.280 5.345 2.440 ;
+        RECT 6.080 0.280 6.250 2.440 ;
     END
   END X_F
   PIN X_T
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
-    ANTENNADIFFAREA 0.366600 ;
+    ANTENNADIFFAREA 0.249100 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.280 0.345 2.440 ;
+        RECT 0.190 0.280 0.360 2.440 ;
     END
   END X_T
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 5.520 0.085 ;
-      RECT 0.000 2.635 5.520 2.805 ;
-      RECT 0.515 1.480 0.685 1.810 ;
-      RECT 0.755 0.085 0.925 0.870 ;
-      RECT 0.755 0.870 1.165 1.040 ;
-      RECT 0.995 1.040 1.165 1.200 ;
-      RECT 0.995 2.110 1.165 2.635 ;
-      RECT 1.235 0.280 1.405 0.610 ;
-      RECT 1.475 1.480 1.645 2.340 ;
-      RECT 1.715 0.280 1.885 0.610 ;
-      RECT 1.955 1.480 2.125 2.440 ;
-      RECT 2.195 0.280 2.365 0.610 ;
-      RECT 2.675 0.085 2.845 0.610 ;
-      RECT 2.675 2.110 2.845 2.635 ;
-      RECT 3.155 0.280 3.325 0.610 ;
-      RECT 3.395 1.480 3.565 2.440 ;
-      RECT 3.635 0.280 3.805 0.610 ;
-      RECT 3.875 1.480 4.045 2.340 ;
-      RECT 4.115 0.280 4.285 0.610 ;
-      RECT 4.355 0.870 4.525 1.390 ;
-      RECT 4.355 2.110 4.525 2.635 ;
-      RECT 4.595 0.085 4.765 0.610 ;
-      RECT 4.835 1.480 5.005 1.810 ;
+      RECT 0.000 -0.085 6.440 0.085 ;
+      RECT 0.000 2.635 6.440 2.805 ;
+      RECT 0.535 1.560 0.865 1.730 ;
+      RECT 0.750 0.085 0.920 0.870 ;
+      RECT 0.750 0.870 0.995 1.040 ;
+      RECT 0.825 1.040 0.995 1.200 ;
+      RECT 0.885 2.110 1.055 2.635 ;
+      RECT 1.185 0.280 1.355 1.730 ;
+      RECT 1.565 1.480 1.735 2.340 ;
+      RECT 1.905 0.280 2.075 0.610 ;
+      RECT 2.415 1.480 2.585 2.440 ;
+      RECT 3.135 0.085 3.305 0.610 ;
+      RECT 3.135 2.110 3.305 2.635 ;
+      RECT 3.855 1.480 4.025 2.440 ;
+      RECT 4.365 0.280 4.535 1.730 ;
+      RECT 4.705 1.480 4.875 2.340 ;
+      RECT 5.085 0.280 5.255 0.610 ;
+      RECT 5.385 2.110 5.555 2.635 ;
+      RECT 5.445 0.870 5.615 1.390 ;
+      RECT 5.520 0.085 5.690 0.700 ;
+      RECT 5.575 1.560 5.905 1.730 ;
     LAYER met1 ;
-      RECT 0.115 2.110 1.705 2.340 ;
-      RECT 0.455 1.530 2.185 1.760 ;
-      RECT 0.565 0.380 1.945 0.610 ;
-      RECT 0.565 0.610 0.795 1.530 ;
-      RECT 0.935 1.160 4.585 1.390 ;
-      RECT 3.335 1.530 5.065 1.760 ;
-      RECT 3.575 0.380 4.955 0.610 ;
-      RECT 3.815 2.110 5.405 2.340 ;
-      RECT 4.725 0.610 4.955 1.530 ;
+      RECT 0.130 2.110 1.795 2.340 ;
+      RECT 0.555 1.530 2.645 1.760 ;
+      RECT 0.765 1.160 5.675 1.390 ;
+      RECT 3.795 1.530 5.885 1.760 ;
+      RECT 4.645 2.110 6.310 2.340 ;
   END
 END skedl_dr__and2_1
 MACRO skedl_dr__clkbuf_1
@@ -307,7 +301,7 @@ MACRO skedl_dr__or2_1
   CLASS CORE ;
   FOREIGN skedl_dr__or2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.520 BY 2.720 ;
+  SIZE 6.440 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN A_F
@@ -316,7 +310,7 @@ MACRO skedl_dr__or2_1
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER li1 ;
-        RECT 1.475 0.780 1.645 1.200 ;
+        RECT 1.525 0.780 1.695 1.200 ;
     END
   END A_F
   PIN A_T
@@ -325,7 +319,7 @@ MACRO skedl_dr__or2_1
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER li1 ;
-        RECT 3.395 0.780 3.565 1.200 ;
+        RECT 3.855 0.780 4.195 1.200 ;
     END
   END A_T
   PIN B_F
@@ -334,7 +328,7 @@ MACRO skedl_dr__or2_1
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER li1 ;
-        RECT 1.955 0.780 2.125 1.200 ;
+        RECT 2.245 0.780 2.585 1.200 ;
     END
   END B_F
   PIN B_T
@@ -343,7 +337,7 @@ MACRO skedl_dr__or2_1
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER li1 ;
-        RECT 3.875 0.780 4.045 1.200 ;
+        RECT 4.745 0.780 4.915 1.200 ;
     END
   END B_T
   PIN CLK
@@ -352,8 +346,8 @@ MACRO skedl_dr__or2_1
     ANTENNAGATEAREA 0.390000 ;
     PORT
       LAYER li1 ;
-        RECT 2.435 0.780 3.085 1.200 ;
-        RECT 2.675 1.200 2.845 1.390 ;
+        RECT 2.895 0.780 3.545 1.200 ;
+        RECT 3.135 1.200 3.305 1.390 ;
     END
   END CLK
   PIN VGND
@@ -362,7 +356,7 @@ MACRO skedl_dr__or2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.520 0.240 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
     END
   END VGND
   PIN VNB
@@ -378,7 +372,7 @@ MACRO skedl_dr__or2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 5.710 2.910 ;
+        RECT -0.190 1.305 6.630 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -387,64 +381,58 @@ MACRO skedl_dr__or2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 5.520 2.960 ;
+        RECT 0.000 2.480 6.440 2.960 ;
     END
   END VPWR
   PIN X_F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
-    ANTENNADIFFAREA 0.366600 ;
+    ANTENNADIFFAREA 0.249100 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.280 0.345 2.440 ;
+        RECT 0.190 0.280 0.360 2.440 ;
     END
   END X_F
   PIN X_T
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
-    ANTENNADIFFAREA 0.366600 ;
+    ANTENNADIFFAREA 0.249100 ;
     PORT
       LAYER li1 ;
-        RECT 5.175 0.280 5.345 2.440 ;
+        RECT 6.080 0.280 6.250 2.440 ;
     END
   END X_T
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 5.520 0.085 ;
-      RECT 0.000 2.635 5.520 2.805 ;
-      RECT 0.515 1.480 0.685 1.810 ;
-      RECT 0.755 0.085 0.925 0.870 ;
-      RECT 0.755 0.870 1.165 1.040 ;
-      RECT 0.995 1.040 1.165 1.200 ;
-      RECT 0.995 2.110 1.165 2.635 ;
-      RECT 1.235 0.280 1.405 0.610 ;
-      RECT 1.475 1.480 1.645 2.340 ;
-      RECT 1.715 0.280 1.885 0.610 ;
-      RECT 1.955 1.480 2.125 2.440 ;
-      RECT 2.195 0.280 2.365 0.610 ;
-      RECT 2.675 0.085 2.845 0.610 ;
-      RECT 2.675 2.110 2.845 2.635 ;
-      RECT 3.155 0.280 3.325 0.610 ;
-      RECT 3.395 1.480 3.565 2.440 ;
-      RECT 3.635 0.280 3.805 0.610 ;
-      RECT 3.875 1.480 4.045 2.340 ;
-      RECT 4.115 0.280 4.285 0.610 ;
-      RECT 4.355 0.870 4.525 1.390 ;
-      RECT 4.355 2.110 4.525 2.635 ;
-      RECT 4.595 0.085 4.765 0.610 ;
-      RECT 4.835 1.480 5.005 1.810 ;
+      RECT 0.000 -0.085 6.440 0.085 ;
+      RECT 0.000 2.635 6.440 2.805 ;
+      RECT 0.535 1.560 0.865 1.730 ;
+      RECT 0.750 0.085 0.920 0.870 ;
+      RECT 0.750 0.870 0.995 1.040 ;
+      RECT 0.825 1.040 0.995 1.200 ;
+      RECT 0.885 2.110 1.055 2.635 ;
+      RECT 1.185 0.280 1.355 1.730 ;
+      RECT 1.565 1.480 1.735 2.340 ;
+      RECT 1.905 0.280 2.075 0.610 ;
+      RECT 2.415 1.480 2.585 2.440 ;
+      RECT 3.135 0.085 3.305 0.610 ;
+      RECT 3.135 2.110 3.305 2.635 ;
+      RECT 3.855 1.480 4.025 2.440 ;
+      RECT 4.365 0.280 4.535 1.730 ;
+      RECT 4.705 1.480 4.875 2.340 ;
+      RECT 5.085 0.280 5.255 0.610 ;
+      RECT 5.385 2.110 5.555 2.635 ;
+      RECT 5.445 0.870 5.615 1.390 ;
+      RECT 5.520 0.085 5.690 0.700 ;
+      RECT 5.575 1.560 5.905 1.730 ;
     LAYER met1 ;
-      RECT 0.115 2.110 1.705 2.340 ;
-      RECT 0.455 1.530 2.185 1.760 ;
-      RECT 0.565 0.380 1.945 0.610 ;
-      RECT 0.565 0.610 0.795 1.530 ;
-      RECT 0.935 1.160 4.585 1.390 ;
-      RECT 3.335 1.530 5.065 1.760 ;
-      RECT 3.575 0.380 4.955 0.610 ;
-      RECT 3.815 2.110 5.405 2.340 ;
-      RECT 4.725 0.610 4.955 1.530 ;
+      RECT 0.130 2.110 1.795 2.340 ;
+      RECT 0.555 1.530 2.645 1.760 ;
+      RECT 0.765 1.160 5.675 1.390 ;
+      RECT 3.795 1.530 5.885 1.760 ;
+      RECT 4.645 2.110 6.310 2.340 ;
   END
 END skedl_dr__or2_1
 MACRO skedl_dr__xor2_1

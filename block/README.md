@@ -9,10 +9,9 @@
 - `config.mk`, `constraint.sdc`, `keep_pairs.tcl`, `pre_cts.tcl`: the ORFS set-up (fixed 80 um
   die, netlist as synthesized, internal t/f nets dont_touch, clock nets released for CTS).
 
-Status (2026-12-16): the netlist needs cells that are not in the library yet (s2dr, xor2,
-mux2, maj3, fa, latch and the pending ones), so `make block` cannot run to the end. A flow
-trial on a small netlist of AND2/OR2 cells passed floorplan, placement, CTS and global route;
-detailed routing left 18 met1 spacing violations at the input pins: the router lands its mcon
-on the li1 grid point y = 0.85 um and its met1 comes 0.125 um from the cell's internal met1
-track over the nmos row (met1.2 needs 0.14). The fix is in the cells (issue 6): free the met1
-above each input pin, e.g. by routing the dynamic node off the track under the pins.
+Status (2026-12-16): the netlist needs cells that are not in the library yet (s2dr, mux2, maj3,
+fa, latch and the pending ones), so `make block` cannot run to the end. A flow trial on a small
+netlist of AND2/OR2 cells and kit buffers passes floorplan, placement, CTS, global and detailed
+routing with 0 route DRC violations, after the AND2/OR2 were redrawn so that no internal met1
+lies within met1.2 of the router's landing on an input pin (the first version left 18 met1
+spacing violations there: its dynamic-node track ran under the row-A input pins).

@@ -5,9 +5,9 @@ Regenerate: `make reports/and2.md` (builds the cell, extracts it with Magic, wri
 ## Area
 | cell | width (um) | sites | area (um^2) | vs ours |
 |---|---|---|---|---|
-| skedl_dr__and2_1 | 5.52 | 12 | 15.014 | 1.00 |
-| sky130_fd_sc_hd__and2_1 (static, one rail) | 2.30 | 5 | 6.256 | 0.42 |
-| WDDL AND2: and2_1 (t) + or2_1 (f) | 4.60 | 10 | 12.512 | 0.83 |
+| skedl_dr__and2_1 | 6.44 | 14 | 17.517 | 1.00 |
+| sky130_fd_sc_hd__and2_1 (static, one rail) | 2.30 | 5 | 6.256 | 0.36 |
+| WDDL AND2: and2_1 (t) + or2_1 (f) | 4.60 | 10 | 12.512 | 0.71 |
 
 The dual-rail cell holds 18 transistors (extracted): both rails with their CLK feet,
 precharge devices, keepers and output inverters, and one dummy nfet.
@@ -19,13 +19,13 @@ the transistors on each net; the models turn them into capacitance.
 
 | quantity | t | f | mismatch |
 |---|---|---|---|
-| X_T / X_F wiring (fF) | 1.005 | 0.999 | 0.65 % |
-| X_T / X_F junction area (um^2) | 0.3666 | 0.3666 | 0.00 % |
-| X_T / X_F junction perimeter (um) | 3.4400 | 3.4400 | 0.00 % |
+| X_T / X_F wiring (fF) | 0.980 | 0.974 | 0.65 % |
+| X_T / X_F junction area (um^2) | 0.2491 | 0.2491 | 0.00 % |
+| X_T / X_F junction perimeter (um) | 2.9400 | 2.9400 | 0.00 % |
 | X_T / X_F gate area on net (um^2) | 0.1260 | 0.1260 | 0.00 % |
-| D_T / D_F wiring (fF) | 1.349 | 1.337 | 0.89 % |
-| D_T / D_F junction area (um^2) | 0.4917 | 0.4917 | 0.00 % |
-| D_T / D_F junction perimeter (um) | 4.0000 | 4.0000 | 0.00 % |
+| D_T / D_F wiring (fF) | 1.237 | 1.217 | 1.63 % |
+| D_T / D_F junction area (um^2) | 0.8141 | 0.8141 | 0.00 % |
+| D_T / D_F junction perimeter (um) | 5.2400 | 5.2400 | 0.00 % |
 | D_T / D_F gate area on net (um^2) | 0.1410 | 0.1410 | 0.00 % |
 
 ## How the rails are balanced
@@ -41,5 +41,5 @@ the transistors on each net; the models turn them into capacitance.
   track) and the same li1 stubs; only the mcon that lands on the nmos diffusion moves by one
   region. The CLK met1 that feeds the f rail's second foot is drawn on the t side too (same
   shape, no contact at the far end), so both dynamic nodes see the same CLK coupling.
-- What remains is the wiring difference shown above (0.9 % on the dynamic nodes,
-  0.7 % on the outputs).
+- What remains is the wiring difference shown above (1.6 % on the dynamic nodes,
+  0.6 % on the outputs).

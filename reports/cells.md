@@ -9,8 +9,8 @@ pairs (D*); the specs are 1 % and 2 % (tests/cells/test_library.py).
 
 | cell | sites | area um^2 | kit static (ratio) | WDDL (ratio) | transistors | DRC (row, mirrored) | abutment | LVS | t/f balance |
 |---|---|---|---|---|---|---|---|---|---|
-| skedl_dr__and2_1 | 12 | 15.01 | and2_1 0.42 | and2_1+or2_1 0.83 | 18 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.65 %; D 0.89 % |
+| skedl_dr__and2_1 | 14 | 17.52 | and2_1 0.36 | and2_1+or2_1 0.71 | 18 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.65 %; D 1.63 % |
 | skedl_dr__clkbuf_1 | 5 | 6.26 | clkbuf_1 0.60 | clkbuf_1 0.60 | 5 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | - |
 | skedl_dr__cnor_1 | 6 | 7.51 | nor2_1 0.50 | nor2_1 0.50 | 6 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | - |
-| skedl_dr__or2_1 | 12 | 15.01 | or2_1 0.42 | or2_1+and2_1 0.83 | 18 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.65 %; D 0.89 % |
+| skedl_dr__or2_1 | 14 | 17.52 | or2_1 0.36 | or2_1+and2_1 0.71 | 18 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.65 %; D 1.63 % |
 | skedl_dr__xor2_1 | 16 | 20.02 | xor2_1 0.44 | a22o_1+a22o_1 0.88 | 20 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.01 %; D 0.22 % |

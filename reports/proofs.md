@@ -1,7 +1,7 @@
 # Proofs after extraction
 
 Regenerate: `make proofs` (runs `python -m char.proofs` on build/pex/*.spice); raw rows in
-reports/proofs.csv. Run time 45 s.
+reports/proofs.csv. Run time 46 s.
 
 Method: each cell's extracted netlist (Magic, capacitance) runs every valid dual-rail input
 code in a de Bruijn order, so every ordered pair of codes occurs with a precharge between them
@@ -20,12 +20,12 @@ quiet output rail below 10 % VDD.
 ## Vectors, delays, charge
 | cell | corner | vectors ok | rise ps (min-max) | precharge fall ps (max) | t-f skew ps | Q/cycle fC (min-max) | NED | NSD |
 |---|---|---|---|---|---|---|---|---|
-| skedl_dr__and2_1 | tt | 17/17 | 142.9-216.8 | 164.8 | +53.4 | 26.83-29.54 | 9.19 % | 2.33 % |
-| skedl_dr__and2_1 | ss | 17/17 | 204.1-334.2 | 248.4 | +94.6 | 23.89-26.20 | 8.81 % | 2.27 % |
-| skedl_dr__and2_1 | ff | 17/17 | 105.0-150.8 | 117.5 | +32.5 | 28.76-31.58 | 8.95 % | 2.31 % |
-| skedl_dr__or2_1 | tt | 17/17 | 142.9-216.8 | 164.8 | -51.6 | 26.83-29.54 | 9.19 % | 2.58 % |
-| skedl_dr__or2_1 | ss | 17/17 | 204.1-334.2 | 248.4 | -91.5 | 23.89-26.20 | 8.81 % | 2.50 % |
-| skedl_dr__or2_1 | ff | 17/17 | 105.0-150.8 | 117.5 | -31.4 | 28.76-31.58 | 8.95 % | 2.56 % |
+| skedl_dr__and2_1 | tt | 17/17 | 142.3-219.7 | 169.5 | +56.0 | 27.03-29.89 | 9.57 % | 2.66 % |
+| skedl_dr__and2_1 | ss | 17/17 | 204.1-341.7 | 256.3 | +100.2 | 24.11-26.57 | 9.27 % | 2.70 % |
+| skedl_dr__and2_1 | ff | 17/17 | 104.4-151.9 | 119.8 | +33.9 | 28.87-31.83 | 9.30 % | 2.56 % |
+| skedl_dr__or2_1 | tt | 17/17 | 142.3-219.7 | 169.5 | -54.2 | 27.03-29.89 | 9.57 % | 2.93 % |
+| skedl_dr__or2_1 | ss | 17/17 | 204.1-341.6 | 256.3 | -96.9 | 24.11-26.57 | 9.27 % | 2.91 % |
+| skedl_dr__or2_1 | ff | 17/17 | 104.4-151.9 | 119.8 | -32.8 | 28.87-31.83 | 9.30 % | 2.84 % |
 | skedl_dr__xor2_1 | tt | 17/17 | 236.6-239.0 | 130.9 | -0.1 | 31.54-32.36 | 2.54 % | 0.83 % |
 | skedl_dr__xor2_1 | ss | 17/17 | 373.0-377.3 | 200.1 | -0.2 | 28.34-29.07 | 2.50 % | 0.81 % |
 | skedl_dr__xor2_1 | ff | 17/17 | 162.3-163.9 | 94.8 | -0.1 | 33.47-34.33 | 2.49 % | 0.81 % |
