@@ -91,10 +91,12 @@ the transistors on each net; the models turn them into capacitance.
   between A_F and B_F (two gate edges); D_T is the diffusion between A_T and a dummy nfet
   (gate at VGND, source at VGND) that gives D_T the same two gate edges and the same contacted
   diffusion. The junction and gate terms above are therefore equal by construction.
-- **Wires.** D_T and D_F use the same met1 path (track over the nmos row, a vertical, the pad-B
-  track) and the same li1 stubs; only the mcon that lands on the nmos diffusion moves by one
-  region. The CLK met1 that feeds the f rail's second foot is drawn on the t side too (same
-  shape, no contact at the far end), so both dynamic nodes see the same CLK coupling.
+- **Wires.** D_T and D_F leave their nmos contacts on li1 and rise between the input pads
+  (li.3 to both) to the same met1 track (pad row B), which joins the pmos D contact and the
+  output-inverter pad; the gates c2..c4 are equally spaced so both D regions have the same
+  diffusion. No met1 runs over the nmos row, so the router lands on the input pins cleanly.
+  The CLK met1 that feeds the f rail's second foot is drawn on the t side too (same shape, no
+  contact at the far end), so both dynamic nodes see the same CLK coupling.
 - What remains is the wiring difference shown above ({100 * mismatch(c['D_T'], c['D_F']):.1f} % on the dynamic nodes,
   {100 * mismatch(c['X_T'], c['X_F']):.1f} % on the outputs).
 """
