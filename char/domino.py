@@ -20,12 +20,13 @@ HOLD = 0.3e-9      # CLK high before the data edge of a data arc
 
 
 class DominoBench:
-    def __init__(self, netlist, cell, corner="tt_025C_1v80", nodeset=None):
-        """nodeset: {output rail: 0/1} guess for DC operating points (picks the keeper state)."""
+    def __init__(self, netlist, cell, corner="tt_025C_1v80", nodeset=None, outputs=None):
+        """nodeset: {output rail: 0/1} guess for DC operating points (picks the keeper state).
+        outputs: output rails (default: the dual-rail function's, char/dualrail.py)."""
         model, self.vdd, temp = CORNERS[corner]
         name, ports = subckt_ports(netlist, cell)
         self.cell, self.corner = cell, corner
-        self.outputs = D.output_rails(cell)
+        self.outputs = list(outputs) if outputs else D.output_rails(cell)
         self.inputs = [p for p in ports if p not in SUPPLY and p not in self.outputs]
         nodes = " ".join(SUPPLY.get(p, p.lower()) for p in ports)
         ckt = [f".include {netlist}", f"xdut {nodes} {name}", f"vdd vpwr 0 {self.vdd}"]
@@ -37,6 +38,10 @@ class DominoBench:
         self.s = Session(model, "\n".join(ckt), cell=cell, temp=temp, vdd=self.vdd)
 
     # ---- waveforms --------------------------------------------------------------------
+    def levels(self, code):
+        """{input pin: 0/1} of an input code (dual-rail: char/dualrail.py rail levels)."""
+        return D.rail_levels(self.cell, code)
+
     def sources(self, waves):
         """{pin: [(t, logic)]} -> PWL sources (pins not named stay at 0)."""
         out = {f"v{p.lower()}": [(0.0, 0.0)] for p in self.inputs}
@@ -82,7 +87,7 @@ class DominoBench:
         ramp = slew / 0.6
         w = self.window(ramp, load)
         vector = f"CLK->{rail} code={code} slew={slew:.4g} load={load:.4g}"
-        waves = {p: [(0.0, v)] for p, v in D.rail_levels(self.cell, code).items()}
+        waves = {p: [(0.0, v)] for p, v in self.levels(code).items()}
         waves["CLK"] = self.pulse(T0, ramp, w)
         r = self.run(waves, load, T0 + 2 * w, self.tmax(ramp), vector)
         t, clk, out, i = r["time"], r["clk"], r[rail.lower()], r["i(vdd)"]
@@ -107,7 +112,7 @@ class DominoBench:
         w = self.window(ramp, load)
         t1 = T0 + cramp + HOLD
         vector = f"{pin}->{rail} code={code} slew={slew:.4g} load={load:.4g}"
-        waves = {p: [(0.0, v)] for p, v in D.rail_levels(self.cell, code).items() if p != pin}
+        waves = {p: [(0.0, v)] for p, v in self.levels(code).items() if p != pin}
         waves[pin] = self.step(t1, ramp)
         waves["CLK"] = self.step(T0, cramp)
         r = self.run(waves, load, t1 + w, self.tmax(ramp), vector)
@@ -143,7 +148,7 @@ class DominoBench:
         In evaluate the non-firing rails are bistable (keeper); build the bench with
         nodeset=expected_state(...) so the operating point is the one the keepers hold."""
         vector = f"leak CLK={clk} code={code}"
-        src = {f"v{p.lower()}": self.vdd * v for p, v in D.rail_levels(self.cell, code).items()}
+        src = {f"v{p.lower()}": self.vdd * v for p, v in self.levels(code).items()}
         src["vclk"] = self.vdd * clk
         r = self.s.run_op(["i(vdd)"] + [o.lower() for o in self.outputs], sources=src,
                           vector=vector)
@@ -158,7 +163,7 @@ class DominoBench:
         ramp = slew / 0.6
         w = self.window(ramp, 1e-15)
         vector = f"pincap {pin} CLK={clk} code={code}"
-        waves = {p: [(0.0, v)] for p, v in D.rail_levels(self.cell, code).items()}
+        waves = {p: [(0.0, v)] for p, v in self.levels(code).items()}
         if pin != "CLK":
             waves["CLK"] = [(0.0, clk)]
         waves[pin] = self.pulse(T0, ramp, w)

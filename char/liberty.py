@@ -1,8 +1,9 @@
 """`make lib`: Liberty of every cell (build/gds/*.gds) at three corners from the extracted
 netlists (build/pex/<cell>.spice), with the domino bench (char/domino.py) and, for the static
-cells of char/functions.py OTHER, the static bench (char/static.py), in parallel processes.
-Every cell in build/gds is modelled or the run stops naming it (converter and latch kinds have
-no bench yet): none is skipped.
+cells of char/functions.py OTHER, the static bench (char/static.py), and for the converters
+(single-rail in, dual-rail out) the converter bench (char/converter.py), in parallel processes.
+Every cell in build/gds is modelled or the run stops naming it (the latch kind has no bench
+yet): none is skipped.
 
     python -m char.liberty --pex build/pex --gds build/gds --lef build/lef/skedl_dr.lef \
         --out lib [--jobs N] [--corners tt_025C_1v80 ...]
@@ -28,6 +29,7 @@ import numpy as np
 
 from . import dualrail as D
 from . import kit
+from . import converter as C
 from . import static as S
 from .domino import CORNERS, DominoBench, expected_state
 from .functions import FUNCTIONS, OTHER
@@ -97,7 +99,7 @@ def lef_area(lef, cell):
 
 
 # Cell kinds of char/functions.py that have a Liberty model here.
-MODELLED = {"domino": "char/domino.py", S.KIND: "char/static.py"}
+MODELLED = {"domino": "char/domino.py", S.KIND: "char/static.py", C.KIND: "char/converter.py"}
 
 
 class NoModel(Exception):
@@ -172,9 +174,12 @@ def leak_states(cell):
 
 
 def run_any(task):
-    """Worker entry: static-cell tasks carry a ("static", task) wrapper."""
+    """Worker entry: static- and converter-cell tasks carry a ("static"/"converter", task)
+    wrapper."""
     if task[0] == "static":
         return S.run_task(task[1])
+    if task[0] == C.KIND:
+        return C.run_task(task[1])
     return run_task(task)
 
 
@@ -183,7 +188,8 @@ def characterize(netlists, corners, jobs):
     pool = cf.ProcessPoolExecutor(jobs, mp_context=mp.get_context("spawn")) if jobs > 1 else None
     run = (lambda ts: list(pool.map(run_any, ts))) if pool else (lambda ts: [run_any(t) for t in ts])
     static = {c: n for c, n in netlists.items() if S.is_static(c)}
-    netlists = {c: n for c, n in netlists.items() if c not in static}
+    conv = {c: n for c, n in netlists.items() if C.is_converter(c)}
+    netlists = {c: n for c, n in netlists.items() if c not in static and c not in conv}
     try:
         # static cells: one batch (no code to choose), run with the domino phase-1 probes
         sgrid = {(c, k): kit_index(c, k) for c in static for k in corners}
@@ -193,6 +199,13 @@ def characterize(netlists, corners, jobs):
                 for key, t in S.tasks(cell, nl, corner, *sgrid[(cell, corner)]):
                     skeys.append((cell, corner, key))
                     stasks.append(("static", t))
+        # converter cells: one batch too (CLK arcs, constraints by bisection, power, leakage)
+        cgrid = {(c, k): kit_index(c, k) for c in conv for k in corners}
+        for cell, nl in conv.items():
+            for corner in corners:
+                for key, t in C.tasks(cell, nl, corner, *cgrid[(cell, corner)]):
+                    skeys.insert(0, (cell, corner, key))
+                    stasks.insert(0, (C.KIND, t))
         grid = {(c, k): kit_index(c, k) for c in netlists for k in corners}
         # phase 1: the slowest code of every arc that several codes exercise (middle point)
         arcs, probe = {}, []
@@ -211,9 +224,10 @@ def characterize(netlists, corners, jobs):
                 probe.append(((cell, corner, pin, rail, code),
                               ("clock", netlists[cell], cell, corner, a) if pin == D.CLK else
                               ("data", netlists[cell], cell, corner, (pin,) + a)))
-        res1 = run([t for _, t in probe] + stasks)
-        delays = dict(zip([k for k, _ in probe], res1[:len(probe)]))
-        sres = dict(zip(skeys, res1[len(probe):]))
+        # the long converter constraint bisections go first, so they do not trail the batch
+        res1 = run(stasks + [t for _, t in probe])
+        sres = dict(zip(skeys, res1[:len(stasks)]))
+        delays = dict(zip([k for k, _ in probe], res1[len(stasks):]))
         chosen = {}
         for key, codes in arcs.items():
             chosen[key] = max(codes, key=lambda c: delays[key + (c,)][0]["cell_rise"]) \
@@ -247,6 +261,11 @@ def characterize(netlists, corners, jobs):
         if pool:
             pool.shutdown()
     data = {}
+    for cell in conv:
+        for corner in corners:
+            data[(cell, corner)] = C.assemble(cell, corner, *cgrid[(cell, corner)],
+                                              {k[2]: v for k, v in sres.items()
+                                               if k[:2] == (cell, corner)})
     for cell in static:
         for corner in corners:
             data[(cell, corner)] = S.assemble(cell, *sgrid[(cell, corner)],
@@ -399,9 +418,16 @@ def library_text(corner, cells_data, areas):
             f'        index_1("{seq}");', f'        index_2("{seq}");', "    }",
             "    power_lut_template (\"power_inputs_1\") {",
             '        variable_1 : "input_transition_time";', f'        index_1("{seq}");', "    }"]
+    if any(d["kind"] == C.KIND for d in cells_data.values()):  # setup/hold of converter inputs
+        out += [f'    lu_table_template ("{C.CONSTRAINT_TEMPLATE}") {{',
+                '        variable_1 : "related_pin_transition";',
+                '        variable_2 : "constrained_pin_transition";',
+                '        index_1("1, 2, 3");', '        index_2("1, 2, 3");', "    }"]
     for cell, d in cells_data.items():
         if d["kind"] == S.KIND:
             out += S.cell_text(cell, d, areas[cell], vdd, _table, max_cap)
+        elif d["kind"] == C.KIND:
+            out += C.cell_text(cell, d, areas[cell], vdd, _table, max_cap)
         else:
             out += cell_text(cell, d, areas[cell], vdd)
     return "\n".join(out + ["}"]) + "\n"

@@ -19,7 +19,8 @@ def _nums(s):
 
 
 def timing_groups(text, cell):
-    """[{pin, related_pin, timing_type, vector: {input: 0/1/None}, tables: {name: (i1, i2, 2-D)}}]"""
+    """[{pin, related_pin, timing_type, vector: {input: 0/1/None}, tables: {name: (i1, i2, 2-D)}}]
+    (delay tables, and the constraint tables of converter inputs: i1 CLK slew, i2 input slew)"""
     out = []
     for pm in re.finditer(r'\n        pin \("(\w+)"\) \{(.*?)\n        \}', cell_block(text, cell), re.S):
         for tm in re.finditer(r'timing \(\) \{(.*?)\n            \}', pm.group(2), re.S):
@@ -30,7 +31,7 @@ def timing_groups(text, cell):
                  "vector": {k: None if v == "-" else int(v)
                             for k, v in (kv.split("=") for kv in vec.split())},
                  "tables": {}}
-            for m in re.finditer(r'(\w+) \("del_1_7_7"\) \{\s*index_1\(([^)]*)\);\s*'
+            for m in re.finditer(r'(\w+) \("(?:del_1_7_7|vio_3_3_1)"\) \{\s*index_1\(([^)]*)\);\s*'
                                  r'index_2\(([^)]*)\);\s*values\((.*?)\);', t, re.S):
                 i1, i2 = _nums(m.group(2)), _nums(m.group(3))
                 g["tables"][m.group(1)] = (i1, i2, np.array(_nums(m.group(4))).reshape(len(i1), len(i2)))

@@ -1,6 +1,6 @@
-"""`make lib` models every cell in build/gds or stops: a converter or latch (kinds without a
-bench yet) or a cell without a function ends the run with a message naming the cell and what
-is missing; nothing is skipped."""
+"""`make lib` models every cell in build/gds or stops: a latch (a kind without a bench yet) or
+a cell without a function ends the run with a message naming the cell and what is missing;
+nothing is skipped."""
 import pytest
 
 from char import liberty
@@ -14,7 +14,7 @@ def fake_gds(tmp_path, names):
 
 
 def test_modelled_kinds_accepted(tmp_path):
-    names = ["skedl_dr__and2_1", "skedl_dr__clkbuf_1", "skedl_dr__cnor_1"]
+    names = ["skedl_dr__and2_1", "skedl_dr__clkbuf_1", "skedl_dr__cnor_1", "skedl_dr__s2dr_1"]
     assert liberty.cells_built(fake_gds(tmp_path, names)) == sorted(names)
 
 

@@ -1,11 +1,14 @@
 """10 table points of the committed Liberty files (fixed seed) re-run with the driver on the
 extracted netlists: each within 2 % of the committed value. Every cell of the library gets at
-least one point (one drawn per cell first, the rest drawn from all points)."""
+least one point (one drawn per cell first, the rest drawn from all points). Converter cells
+(char/converter.py) also get one point of each timing type (CLK rise and fall arcs, setup and
+hold constraints) drawn with the same seed: a constraint point re-runs the whole bisection."""
 import pathlib
 import random
 
 import pytest
 
+from char import converter as C
 from char import dualrail as D
 from char.domino import DominoBench
 from char import static as S
@@ -42,10 +45,68 @@ POINTS = draw(all_points(), N_POINTS, SEED)
 _benches = {}
 
 
+def converter_points(seed):
+    """One point per (converter cell, timing type), drawn from every corner."""
+    rng, groups = random.Random(seed), {}
+    for p in all_points():
+        if C.is_converter(p[1]):
+            groups.setdefault((p[1], p[2]["timing_type"]), []).append(p)
+    return [rng.choice(groups[k]) for k in sorted(groups)]
+
+
+CONV_POINTS = converter_points(SEED)
+
+
+def rerun_converter(b, text_loads, g, name, slew, load):
+    """Value (ns) of a converter table point re-run: CLK arcs as one transient, constraints by
+    the bisection of char/converter.py (index_1 CLK slew, index_2 A slew; the smallest load of
+    the delay grid, as `make lib` uses)."""
+    if name.endswith("_constraint"):
+        a_new = 1 if name.startswith("rise") else 0
+        return b.constraint(g["timing_type"], a_new, slew * 1e-9, load * 1e-9,
+                            text_loads[0] * 1e-12) * 1e9
+    code = (g["vector"][C.spec(b.cell)[0]],)
+    return b.clock_point(g["pin"], code, slew * 1e-9, load * 1e-12)[name] * 1e9
+
+
+def conv_bench(cell, corner):
+    key = (cell, corner)
+    if key not in _benches:
+        _benches[key] = C.ConverterBench(str(BUILD / "pex" / f"{cell}.spice"), cell, corner)
+    return _benches[key]
+
+
+def delay_loads(corner, cell):
+    lib = [l for l in LIBS if corner in l][0]
+    g = [g for g in timing_groups(pathlib.Path(lib).read_text(), cell)
+         if g["timing_type"] == "rising_edge"][0]
+    return g["tables"]["cell_rise"][1]
+
+
+@pytest.mark.parametrize("corner,cell,g,name,i,j,slew,load,value", CONV_POINTS,
+                         ids=[f"{p[0]}-{p[1]}-{p[2]['timing_type']}-{p[2]['pin']}-{p[3]}-{p[4]}{p[5]}"
+                              for p in CONV_POINTS])
+def test_converter_point_reproduces(corner, cell, g, name, i, j, slew, load, value):
+    got = rerun_converter(conv_bench(cell, corner), delay_loads(corner, cell), g, name, slew, load)
+    assert got == pytest.approx(value, rel=REL)
+
+
+def test_converter_points_cover_every_type():
+    for cell in {p[1] for p in all_points() if C.is_converter(p[1])}:
+        assert sorted(t for c, t in {(p[1], p[2]["timing_type"]) for p in CONV_POINTS}
+                      if c == cell) == ["falling_edge", "hold_falling", "rising_edge",
+                                        "setup_rising"]
+
+
 @pytest.mark.parametrize("corner,cell,g,name,i,j,slew,load,value", POINTS,
                          ids=[f"{p[0]}-{p[1]}-{p[2]['related_pin']}-{p[2]['pin']}-{p[3]}-{p[4]}{p[5]}"
                               for p in POINTS])
 def test_point_reproduces(corner, cell, g, name, i, j, slew, load, value):
+    if C.is_converter(cell):
+        got = rerun_converter(conv_bench(cell, corner), delay_loads(corner, cell), g, name,
+                              slew, load)
+        assert got == pytest.approx(value, rel=REL)
+        return
     key = (cell, corner)
     netlist = str(BUILD / "pex" / f"{cell}.spice")
     if key not in _benches:

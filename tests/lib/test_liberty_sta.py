@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+from char import converter as C
 from char import dualrail as D
 from char import static as S
 from libpaths import CELLS, LIBS
@@ -40,6 +41,9 @@ def test_sta_reads_without_warnings(lib, tmp_path):
         if S.is_static(c):
             check_static_arcs(c, arcs)
             continue
+        if C.is_converter(c):
+            check_converter_arcs(c, arcs)
+            continue
         for rail in D.output_rails(c):  # CLK: evaluate rise on CLK rise, precharge fall on CLK fall
             assert f" CLK -> {rail}\n  Reg Clk to Q\n  ^ -> ^" in arcs, arcs
             assert f" CLK -> {rail}\n  Reg Clk to Q\n  v -> v" in arcs, arcs
@@ -48,6 +52,51 @@ def test_sta_reads_without_warnings(lib, tmp_path):
         data = re.findall(r" (\w+) -> (\w+)\n  combinational\n  (.*)", arcs)
         assert data and all(e == "^ -> ^" for _, _, e in data), arcs
         assert sorted((p, r) for p, r, _ in data) == sorted(D.data_arcs(c)), arcs
+
+
+def check_converter_arcs(cell, arcs):
+    """Converter: per rail a CLK rising_edge (rise) and falling_edge (fall) arc, no arc from A;
+    A has a setup check to CLK rising and a hold check to CLK falling, both edges of A."""
+    pin = C.spec(cell)[0]
+    for rail in C.rails(cell):
+        assert f" CLK -> {rail}\n  Reg Clk to Q\n  ^ -> ^" in arcs, arcs
+        assert f" CLK -> {rail}\n  Reg Clk to Q\n  v -> v" in arcs, arcs
+    assert "combinational" not in arcs and f" {pin} -> X" not in arcs, arcs
+    checks = re.findall(r" CLK -> (\w+)\n  (setup|hold)\n  (.*)\n  (.*)", arcs)
+    assert sorted(checks) == [(pin, "hold", "v -> ^", "v -> v"),
+                              (pin, "setup", "^ -> ^", "^ -> v")], arcs
+
+
+def test_sta_times_converter_into_domino(tmp_path):
+    """s2dr -> AND2: the converter launches its rail at its CLK rise (evaluate), the AND2's data
+    arc chains; A is checked for setup against CLK rising and hold against CLK falling."""
+    cells = [c for c in CELLS if C.is_converter(c)]
+    if not cells:
+        pytest.skip("no converter cell in build/gds")
+    conv = cells[0]
+    lib = [p for p in LIBS if "tt_025C" in p][0]
+    (tmp_path / "top.v").write_text(f"""module top (clk, a, c_t, c_f, y_t, y_f);
+  input clk, a, c_t, c_f;  output y_t, y_f;  wire x_t, x_f;
+  {conv} u0 (.CLK(clk), .A(a), .X_T(x_t), .X_F(x_f));
+  skedl_dr__and2_1 u1 (.CLK(clk), .A_T(x_t), .A_F(x_f), .B_T(c_t), .B_F(c_f), .X_T(y_t), .X_F(y_f));
+endmodule
+""")
+    out = sta(f"""read_liberty {lib}
+read_verilog {tmp_path}/top.v
+link_design top
+create_clock -name clk -period 4 [get_ports clk]
+set_input_delay 0.5 -clock clk [get_ports {{a c_t c_f}}]
+set_output_delay 0 -clock clk [get_ports {{y_t y_f}}]
+report_checks -path_delay max -from [get_pins u0/CLK] -rise_through [get_pins u1/X_T] -format full
+report_checks -path_delay max -to [get_pins u0/A] -format full
+report_checks -path_delay min -to [get_pins u0/A] -format full
+""", tmp_path)
+    assert not re.search(r"warning|error", out, re.I), out
+    assert re.search(r"\^ u0/CLK", out) and re.search(r"\^ u0/X_T", out) and \
+        re.search(r"\^ u1/X_T", out), out
+    assert re.search(r"library setup time", out) and re.search(r"library hold time", out), out
+    # hold is checked at the falling CLK edge (half a period after the rising one)
+    assert re.search(r"2\.00\s+2\.00\s+clock clk \(fall edge\)", out), out
 
 
 def check_static_arcs(cell, arcs):

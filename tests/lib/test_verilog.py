@@ -3,7 +3,10 @@ valid input codes (data before and after CLK rises, precharge, invalid pairs) ma
 char/functions.py, and the rail values match one SPICE run of the extracted netlist per cell.
 Static cells (char/static.py): every input code, and each input at X with the others at every
 code (X out exactly where the function depends on that input), against char/functions.py; the
-output at every code against a DC operating point of the extracted netlist."""
+output at every code against a DC operating point of the extracted netlist.
+Converters (char/converter.py): precharge and evaluate at A = 0 and 1, A = X (X on both rails
+in evaluate, 0 in precharge), CLK = X, and A switching in evaluate (a setup/hold violation:
+both rails 1, as the hardware shows), against char/functions.py and one SPICE run."""
 import itertools
 
 import subprocess
@@ -11,6 +14,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from char import converter as C
 from char import dualrail as D
 from char import static as S
 from char.domino import DominoBench
@@ -142,10 +146,86 @@ def static_icarus_matches(cell, tmp_path):
         assert got[b.output] == str(int(v > 0.5)), (cell, code, v, got)
 
 
+def converter_steps(cell):
+    """[(label, CLK, A, {rail: '0'/'1'/'x'})] from char/functions.py (via char/converter.py)."""
+    low = {o: "0" for o in C.rails(cell)}
+    ev = {a: {o: str(v) for o, v in C.fired(cell, a).items()} for a in (0, 1)}
+    both = {o: "1" for o in C.rails(cell)}
+    xx = {o: "x" for o in C.rails(cell)}
+    out = []
+    for a in (0, 1):
+        out += [(f"pre{a}", 0, a, low), (f"eval{a}", 1, a, ev[a])]
+    out += [("pre0", 0, 0, low), ("eval0", 1, 0, ev[0]), ("flip01", 1, 1, both),   # violation
+            ("pre1", 0, 1, low), ("eval1", 1, 1, ev[1]), ("flip10", 1, 0, both),
+            ("pre-x", 0, "x", low), ("eval-x", 1, "x", xx), ("pre0", 0, 0, low),
+            ("clk-x", "x", 0, xx), ("pre0", 0, 0, low)]
+    return out
+
+
+def converter_icarus(cell, tmp_path):
+    pin, outs = C.spec(cell)[0], list(C.rails(cell))
+    tb = ["`timescale 1ns / 1ps", "module tb;", f"  reg CLK, {pin};", f"  wire {', '.join(outs)};",
+          f"  {cell} dut ({', '.join(f'.{p}({p})' for p in ['CLK', pin] + outs)});",
+          "  initial begin"]
+    for label, clk, a, _ in converter_steps(cell):
+        # precharge: CLK falls, then A moves; evaluate: A, then CLK rises (flip*: A moves
+        # with CLK already high)
+        tb.append(f"    CLK = 1'b{clk}; #{STEP} {pin} = 1'b{a};" if clk == 0 else
+                  f"    {pin} = 1'b{a}; #{STEP} CLK = 1'b{clk};")
+        tb.append(f'    #{STEP} $display("R {label} %b %b", {", ".join(outs)});')
+    tb += ["    $finish;", "  end", "endmodule", ""]
+    (tmp_path / "tb.v").write_text("\n".join(tb))
+    exe = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(VERILOG), str(tmp_path / "tb.v")],
+                   check=True, capture_output=True, text=True)
+    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True)
+    lines = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("R ")]
+    return [dict(zip(outs, l[1:])) for l in lines]
+
+
+def converter_spice(cell):
+    """{label: {rail: 0/1}} at the end of each 0/1 step of converter_steps, one transient on the
+    extracted netlist (the X steps are not simulated)."""
+    b = C.ConverterBench(str(BUILD / "pex" / f"{cell}.spice"), cell, "tt_025C_1v80")
+    half, ramp = 1.5e-9, 50e-12
+    steps = [s for s in converter_steps(cell) if "x" not in s[0]]
+    waves = {"CLK": [(0.0, 0.0)], C.spec(cell)[0]: [(0.0, 0.0)]}
+    ends = []
+    for k, (label, clk, a, _) in enumerate(steps):
+        t0 = 2 * half * k
+        first, second = ("CLK", clk), (C.spec(cell)[0], a)   # as in converter_icarus
+        if clk == 1:
+            first, second = second, first
+        for (p, v), t in ((first, t0), (second, t0 + half)):
+            waves[p] += [(t, waves[p][-1][1]), (t + ramp, v)]
+        ends.append(2 * half * (k + 1))
+    r = b.run(waves, 5e-15, ends[-1], 10e-12, f"{cell} converter steps")
+    out = []
+    for (label, *_), t in zip(steps, ends):
+        vals = {o: np.interp(t - 2 * ramp, r["time"], r[o.lower()]) / b.vdd for o in C.rails(cell)}
+        assert all(v < 0.1 or v > 0.9 for v in vals.values()), (cell, label, vals)
+        out.append((label, {o: str(int(v > 0.5)) for o, v in vals.items()}))
+    return out
+
+
+def converter_matches(cell, tmp_path):
+    sim, want = converter_icarus(cell, tmp_path), converter_steps(cell)
+    assert len(sim) == len(want)
+    for got, (label, _, _, exp) in zip(sim, want):
+        assert got == exp, (label, got, exp)
+    numeric = [g for g, s in zip(sim, want) if "x" not in s[0]]
+    spice = converter_spice(cell)
+    assert len(spice) == len(numeric) >= 11
+    for got, (label, rails) in zip(numeric, spice):
+        assert got == rails, (label, got, rails)
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_icarus_matches_functions_and_spice(cell, tmp_path):
     if S.is_static(cell):
         return static_icarus_matches(cell, tmp_path)
+    if C.is_converter(cell):
+        return converter_matches(cell, tmp_path)
     sim, want = icarus(cell, tmp_path), steps(cell)
     assert len(sim) == len(want)
     for got, (label, _, _, exp) in zip(sim, want):

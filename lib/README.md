@@ -1,4 +1,4 @@
-# Liberty views of the Skedl dual-rail domino cells
+# Liberty views of the Skedl dual-rail domino cells (and their static and converter cells)
 
 `make lib` writes `skedl_dr__tt_025C_1v80.lib`, `skedl_dr__ss_100C_1v60.lib` and
 `skedl_dr__ff_n40C_1v95.lib` (char/liberty.py) for every cell in `build/gds`, from the extracted
@@ -82,3 +82,49 @@ characterized from their extracted netlists like a kit cell, with the same drive
   maximum over the other inputs' codes.
 * Verilog: a continuous assign of the function through a `buf`, specify (rise, fall) from the
   tt tables at the middle grid point.
+
+## Converter cells (char/converter.py)
+Cells of kind `converter` in `char/functions.py` (`OTHER`) take one single-rail input and give
+one dual-rail pair: `skedl_dr__s2dr_1` (A -> X_T = A, X_F = !A). CLK low (precharge): both rails
+low; CLK high (evaluate): the rail of A's value fires. Contract (reports/family.md): A is stable
+from a setup time before CLK rises until CLK falls. Delay grid: the kit `inv_1` (the kit has no
+cell of that name), as for the domino cells.
+* **CLK arcs** per rail as for the domino cells: `rising_edge` (cell_rise, rise_transition) and
+  `falling_edge` (cell_fall, fall_transition), measured with A held from t = 0 at the value that
+  fires that rail (written as `/* vector: A=1 */`); the other rail must stay below 10 % VDD or
+  the point fails. `function`: X_T = `CLK&A`, X_F = `CLK&!A`.
+* **A is a data pin with no arc to the rails** (A must not move in evaluate, so no A -> X delay
+  exists to time). It carries two constraint groups to CLK on the 3x3 grid of the kit's
+  positive-edge flop `dfxtp_1` (template `vio_3_3_1`, read from the kit Liberty of the same
+  corner: index_1 = CLK 20-80 % slew, index_2 = A slew, 0.01 / 0.5 / 1.5 ns);
+  `rise_constraint` is for A rising (X_T must fire), `fall_constraint` for A falling:
+  - `setup_rising`: the smallest time from A's 50 % crossing to CLK's rising 50 % crossing for
+    which, in one transient (A switched from the other value, CLK rising), the rail of A's new
+    value ends evaluate within 2 % of VDD, its CLK -> rail delay is at most 10 % above the delay
+    with A switched long before (so the `rising_edge` tables hold whenever setup is met), and the
+    other rail never reaches 10 % VDD. Negative values (slow CLK edges) mean A may still arrive
+    after CLK's 50 % point.
+  - `hold_falling`: A's old value fires its rail in evaluate; A then switches near CLK's fall.
+    The value is the smallest time from CLK's falling 50 % crossing to A's 50 % crossing for
+    which the rail of A's new value never reaches 10 % VDD (to the end of the run, well into
+    precharge) and the fired rail ends precharge low. The measured values are negative
+    (A may switch a little before CLK falls: the input buffer and the pull-down need that long to
+    lift the quiet rail); the family contract (A stable until CLK falls) is stricter and is what
+    the Verilog model checks ($hold limit 0).
+  - Each point is a bisection (bracket +-(CLK ramp + A ramp + 1 ns), resolution 0.2 ps) on the
+    extracted netlist, output load = the smallest load of the delay grid (largest glitch on the
+    quiet rail). A transient that ngspice stops with "timestep too small" (seen near
+    the hold boundary at ff) is re-run at half the time step, at most twice.
+* **Power**: the CLK arcs' `internal_power` is the whole supply energy of the edge minus
+  C*V^2/2 (CLK has no pin internal_power: every CLK edge of a converter moves one rail, there is
+  no "null" input to separate a CLK-only energy). A's pin `internal_power` (1-D on its slew) is
+  the supply energy of an A edge in precharge (CLK low, where the contract lets A move): the
+  input buffer switches, no rail does; this is the energy that gives the converter its high NED.
+* **Leakage** per state (CLK, A) from DC operating points (keeper state from a `.nodeset`, the
+  outputs checked). **Pin capacitance**: CLK maximum over A = 0 / 1; A with CLK low.
+* **Verilog**: CLK low -> both rails 0; CLK high -> X_T |= A, X_F |= !A (monotone as the
+  hardware: A changing in evaluate leaves both rails 1, the invalid code the domino models turn
+  into X); A or CLK not 0/1 in evaluate -> X on both rails. Specify: CLK -> rail (rise, fall) at
+  the middle grid point, `$setup(A, posedge CLK)` with the larger of the rise/fall setup at the
+  middle constraint point, `$hold(negedge CLK, A)` likewise but not below 0; a notifier sets
+  both rails to X.

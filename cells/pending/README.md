@@ -10,10 +10,6 @@ registered. Each one waits for a named reason:
   node N2 and its two feet are charged from D_F whenever B1_F and A1_F/A2_F are on while CLK is
   low (200 ps before evaluate, 100 ps after), and keep that charge into the next cycle. Needs a
   circuit change (issue 5), e.g. precharging N2 as the xor2/mux2 networks do.
-- skedl_dr__s2dr_1.cpp: keeper redrawn as the 2-device stack; DRC 0 (row, mirrored), abut 0,
-  LVS match, X 0.06 % / D 0.02 % balance, rails correct after extraction at tt/ss/ff (CLK->X
-  176 ps tt). Waits for a Liberty model of the converter kind (A single-rail, stable from a
-  setup before CLK rises until CLK falls): `make lib` refuses cells it cannot model.
 - skedl_dr__maj3_1.cpp: 29 sites, exact mirror, CLK on one poly bar (no metal), every input
   pin router-accessible; DRC 0, abut 0, LVS match, X 0.00 % / D 0.00 % balance, 65/65 vectors,
   ff glitch spec met; NED 11.45 % after extraction (schematic 7.5 %) > 10 %. Cause: CLK-foot and
