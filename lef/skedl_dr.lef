@@ -435,6 +435,129 @@ MACRO skedl_dr__or2_1
       RECT 4.645 2.110 6.310 2.340 ;
   END
 END skedl_dr__or2_1
+MACRO skedl_dr__s2dr_1
+  CLASS CORE ;
+  FOREIGN skedl_dr__s2dr_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.360 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.141000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.825 1.480 4.195 1.810 ;
+        RECT 4.025 0.780 4.195 1.480 ;
+    END
+  END A
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.312000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.015 0.870 6.305 1.200 ;
+        RECT 6.015 1.200 6.185 1.390 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.360 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 7.550 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 7.360 2.960 ;
+    END
+  END VPWR
+  PIN X_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.488800 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.960 0.280 7.130 2.440 ;
+    END
+  END X_F
+  PIN X_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.488800 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.230 0.280 0.400 2.440 ;
+    END
+  END X_T
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 7.360 0.085 ;
+      RECT 0.000 2.635 7.360 2.805 ;
+      RECT 0.700 1.480 0.870 1.810 ;
+      RECT 0.945 0.085 1.115 0.610 ;
+      RECT 0.945 2.110 1.115 2.635 ;
+      RECT 1.055 0.870 1.345 1.200 ;
+      RECT 1.175 1.200 1.345 1.390 ;
+      RECT 1.515 0.330 1.685 2.440 ;
+      RECT 1.910 1.480 2.080 2.340 ;
+      RECT 1.915 0.870 3.765 1.200 ;
+      RECT 2.305 0.280 2.475 0.610 ;
+      RECT 2.305 2.110 2.475 2.635 ;
+      RECT 2.825 0.280 2.995 0.870 ;
+      RECT 2.825 1.200 2.995 2.440 ;
+      RECT 3.165 1.480 3.335 1.810 ;
+      RECT 3.380 0.085 3.550 0.610 ;
+      RECT 3.380 2.110 3.550 2.635 ;
+      RECT 3.810 0.085 3.980 0.610 ;
+      RECT 3.810 2.110 3.980 2.635 ;
+      RECT 4.365 0.280 4.535 0.870 ;
+      RECT 4.365 0.870 5.445 1.200 ;
+      RECT 4.365 1.200 4.535 2.440 ;
+      RECT 4.885 0.280 5.055 0.610 ;
+      RECT 4.885 2.110 5.055 2.635 ;
+      RECT 5.280 1.480 5.450 2.340 ;
+      RECT 5.675 0.330 5.845 2.440 ;
+      RECT 6.245 0.085 6.415 0.610 ;
+      RECT 6.245 2.110 6.415 2.635 ;
+      RECT 6.490 1.480 6.660 1.810 ;
+    LAYER met1 ;
+      RECT 0.170 2.110 2.140 2.340 ;
+      RECT 0.640 1.530 1.745 1.760 ;
+      RECT 1.115 1.160 6.245 1.390 ;
+      RECT 1.455 0.380 2.535 0.610 ;
+      RECT 3.105 1.530 4.595 1.760 ;
+      RECT 4.825 0.380 5.905 0.610 ;
+      RECT 5.220 2.110 7.190 2.340 ;
+      RECT 5.615 1.530 6.720 1.760 ;
+  END
+END skedl_dr__s2dr_1
 MACRO skedl_dr__xor2_1
   CLASS CORE ;
   FOREIGN skedl_dr__xor2_1 ;

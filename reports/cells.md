@@ -13,4 +13,5 @@ pairs (D*); the specs are 1 % and 2 % (tests/cells/test_library.py).
 | skedl_dr__clkbuf_1 | 5 | 6.26 | clkbuf_1 0.60 | clkbuf_1 0.60 | 5 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | - |
 | skedl_dr__cnor_1 | 6 | 7.51 | nor2_1 0.50 | nor2_1 0.50 | 6 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | - |
 | skedl_dr__or2_1 | 14 | 17.52 | or2_1 0.36 | or2_1+and2_1 0.71 | 18 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.65 %; D 1.63 % |
+| skedl_dr__s2dr_1 | 16 | 20.02 | buf_1 0.19 | buf_1+inv_1 0.38 | 20 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.06 %; D 0.02 % |
 | skedl_dr__xor2_1 | 16 | 20.02 | xor2_1 0.44 | a22o_1+a22o_1 0.88 | 20 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.01 %; D 0.22 % |
