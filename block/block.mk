@@ -9,3 +9,13 @@ block: cells venv
 	  SKEDL_BLOCK_NETLIST=$(BLOCK_DIR)/sbox_dr.v \
 	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	  WORK_HOME=$(BLOCK_DIR)/work NUM_CORES=$(JOBS)
+
+# Route trial: every library cell once, through the same flow (finds pins the router cannot reach).
+ROUTE_TRIAL_DIR := $(BUILD)/route_trial
+.PHONY: route-trial
+route-trial: cells
+	@mkdir -p $(ROUTE_TRIAL_DIR)
+	cd $(ROUTE_TRIAL_DIR) && TMPDIR=/tmp SKEDL_ROOT=$(CURDIR) SKEDL_BUILD=$(BUILD) \
+	  SKEDL_BLOCK_NETLIST=$(CURDIR)/block/route_trial.v \
+	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  WORK_HOME=$(ROUTE_TRIAL_DIR)/work NUM_CORES=$(JOBS)

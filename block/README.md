@@ -15,3 +15,9 @@ netlist of AND2/OR2 cells and kit buffers passes floorplan, placement, CTS, glob
 routing with 0 route DRC violations, after the AND2/OR2 were redrawn so that no internal met1
 lies within met1.2 of the router's landing on an input pin (the first version left 18 met1
 spacing violations there: its dynamic-node track ran under the row-A input pins).
+
+`make route-trial` runs the same flow on block/route_trial.v, one instance of every library cell.
+On 2026-12-16 it stops in global routing with DRT-0073 (no access point) on xor2_1/A_F,
+clkbuf_1/X, s2dr_1/CLK and cnor_1/Y: those cells pass DRC/LVS/abutment but their pins are not yet
+router-accessible (the fix the AND2/OR2 got: no internal met1 within met1.2 of a landing on a
+routing-grid point of each pin). AND2 and OR2 route.
