@@ -36,6 +36,10 @@ void build(Library& lib, const Faults&) {
             {{2, kRowA, kRowA, true}, {3, kRowB}, {4, kRowA}, {5, kRowB, kRowB, true}});
   h.li(635, 870, 1765, 1200);   // A_T: c2 - c4 pads, row A
   h.li(1115, 1480, 2245, 1810); // A_F: c3 - c5 pads, row B
+  // Y pin: the nmos end stub at x = 2.07 um rises to 1.31 um (li.3 below the row-B bar), so the
+  // grid point (2.07, 1.19) is on it with no met1 within met1.2 (Tn is 0.435 um below, the strap
+  // 0.34 um left).
+  h.li(1985, 280, 2155, 1310);
   // Y: nmos ends on Tn, strap to the pmos Y stub on Tp (met1.5 60 across, met1.4 30 along).
   h.mcon(960, kTn);
   h.mcon(2070, kTn);
@@ -46,7 +50,7 @@ void build(Library& lib, const Faults&) {
   draw_frame(c, W, {});
   c.add_pin({"A_T", layer("li1"), h.pad_li(2, kRowA), PinDir::Input, PinUse::Signal, false});
   c.add_pin({"A_F", layer("li1"), h.pad_li(3, kRowB), PinDir::Input, PinUse::Signal, false});
-  c.add_pin({"Y", layer("li1"), {1985, 280, 2155, 610}, PinDir::Output, PinUse::Signal, false});
+  c.add_pin({"Y", layer("li1"), {1985, 280, 2155, 1310}, PinDir::Output, PinUse::Signal, false});
   c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});
   c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
   c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});

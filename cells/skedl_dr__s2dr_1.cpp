@@ -46,6 +46,7 @@ constexpr Coord kWPK = 420, kLPK = 150;                              // keeper s
 // pins on the li1 grid).
 constexpr Coord kInv = 430, kSideC = 215, kMidOut = 770;
 constexpr Coord kStart = 1290, kColR = 1680, kPD = 2080, kColQ = 2420, kRailC = 2650, kColP = 2895, kX = 3365;
+constexpr Coord kClkPin = 2990;  // CLK pin column (li1 grid)
 constexpr Coord kK0 = 1505, kK1 = 1865, kKPad = (kK0 + kK1) / 2;  // keeper fingers, shared pad
 
 void build(Library& lib, const Faults&) {
@@ -100,7 +101,12 @@ void build(Library& lib, const Faults&) {
     h->met1(kPD, kColP, kTB);
     // CLK: pad raised to track TA (li1 over the mcon), li1 in row A out to the pin point.
     h->li(kColQ - 85, 870, kColQ + 85, 1390);
-    h->li(kColQ - 85, 870, kColQ + 205, 1200);  // to x = axis +- 2.53 um
+    // Row-A bar out past the inverter gate to the li1 grid column x = axis +- 2.99 um, where a
+    // drop from 0.765 to 1.275 um holds the grid points y = 0.85 and 1.19 um: no met1 there
+    // (TA ends at 2.565, TB is 0.2 um above, Tn ends at 2.225), li.3 to the VGND stub (2.735)
+    // and the X stripe (3.28) and to the inverter pad (row B, 1.48).
+    h->li(kColQ - 85, 870, kClkPin + 85, 1200);
+    h->li(kClkPin - 85, 765, kClkPin + 85, 1275);
     h->mcon(kColQ, kTA);
     // X: full-height stripe, keeper pad up to Tp, met1 Tp.
     h->li(kX - 85, 280, kX + 85, 2440);
@@ -117,7 +123,7 @@ void build(Library& lib, const Faults&) {
     c.add_pin({n, layer("li1"), r, d, u, false});
   };
   pin("A", right.abs(kInv - 85, 780, kInv + 85, 1810), PinDir::Input);
-  pin("CLK", right.abs(kColQ - 85, 870, kColQ + 205, 1200), PinDir::Input, PinUse::Clock);
+  pin("CLK", right.abs(kClkPin - 85, 765, kClkPin + 85, 1275), PinDir::Input, PinUse::Clock);
   pin("X_T", left.abs(kX - 85, 280, kX + 85, 2440), PinDir::Output);
   pin("X_F", right.abs(kX - 85, 280, kX + 85, 2440), PinDir::Output);
   c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});

@@ -17,7 +17,8 @@ lies within met1.2 of the router's landing on an input pin (the first version le
 spacing violations there: its dynamic-node track ran under the row-A input pins).
 
 `make route-trial` runs the same flow on block/route_trial.v, one instance of every library cell.
-On 2026-12-16 it stops in global routing with DRT-0073 (no access point) on xor2_1/A_F,
-clkbuf_1/X, s2dr_1/CLK and cnor_1/Y: those cells pass DRC/LVS/abutment but their pins are not yet
-router-accessible (the fix the AND2/OR2 got: no internal met1 within met1.2 of a landing on a
-routing-grid point of each pin). AND2 and OR2 route.
+On 2026-12-16 the first trial stopped in global routing with DRT-0073 (no access point) on
+xor2_1/A_F, clkbuf_1/X, s2dr_1/CLK and cnor_1/Y. clkbuf, cnor and s2dr were redrawn (pin li1 on a
+grid point with no internal met1 within met1.2 of the landing); xor2_1/A_F remains: its
+N1/N2 crossing (met1 lines L2 and Ln) leaves no clear grid point near A, so the xor2's wiring has
+to be re-planned (issue 6). AND2 and OR2 route.
