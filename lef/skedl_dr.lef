@@ -192,12 +192,10 @@ MACRO skedl_dr__clkbuf_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.322400 ;
+    ANTENNADIFFAREA 0.410800 ;
     PORT
       LAYER li1 ;
-        RECT 1.355 0.280 1.525 0.870 ;
-        RECT 1.355 0.870 1.695 1.200 ;
-        RECT 1.355 1.200 1.525 1.310 ;
+        RECT 1.525 0.280 1.695 1.310 ;
     END
   END X
   OBS
@@ -212,7 +210,9 @@ MACRO skedl_dr__clkbuf_1
       RECT 1.355 2.110 1.525 2.440 ;
       RECT 1.815 2.110 1.985 2.635 ;
     LAYER met1 ;
-      RECT 1.295 0.380 1.585 2.340 ;
+      RECT 1.295 2.110 2.130 2.340 ;
+      RECT 1.465 0.380 2.130 0.610 ;
+      RECT 1.900 0.610 2.130 2.110 ;
   END
 END skedl_dr__clkbuf_1
 MACRO skedl_dr__cnor_1
@@ -280,7 +280,7 @@ MACRO skedl_dr__cnor_1
     ANTENNADIFFAREA 0.478200 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.280 2.155 0.610 ;
+        RECT 1.985 0.280 2.155 1.310 ;
     END
   END Y
   OBS
@@ -458,8 +458,10 @@ MACRO skedl_dr__s2dr_1
     ANTENNAGATEAREA 0.312000 ;
     PORT
       LAYER li1 ;
-        RECT 6.015 0.870 6.305 1.200 ;
+        RECT 6.015 0.870 6.755 1.200 ;
         RECT 6.015 1.200 6.185 1.390 ;
+        RECT 6.585 0.765 6.755 0.870 ;
+        RECT 6.585 1.200 6.755 1.275 ;
     END
   END CLK
   PIN VGND
@@ -520,10 +522,12 @@ MACRO skedl_dr__s2dr_1
     LAYER li1 ;
       RECT 0.000 -0.085 7.360 0.085 ;
       RECT 0.000 2.635 7.360 2.805 ;
+      RECT 0.605 0.765 0.775 0.870 ;
+      RECT 0.605 0.870 1.345 1.200 ;
+      RECT 0.605 1.200 0.775 1.275 ;
       RECT 0.700 1.480 0.870 1.810 ;
       RECT 0.945 0.085 1.115 0.610 ;
       RECT 0.945 2.110 1.115 2.635 ;
-      RECT 1.055 0.870 1.345 1.200 ;
       RECT 1.175 1.200 1.345 1.390 ;
       RECT 1.515 0.330 1.685 2.440 ;
       RECT 1.910 1.480 2.080 2.340 ;

@@ -97,7 +97,7 @@ module skedl_dr__clkbuf_1 (A, X);
   assign f_x = A;
   buf (X, f_x);
   specify
-    (A => X) = (0.1307, 0.1666);
+    (A => X) = (0.1312, 0.1667);
   endspecify
 endmodule
 
@@ -108,8 +108,8 @@ module skedl_dr__cnor_1 (A_T, A_F, Y);
   assign f_y = ~A_T & ~A_F;
   buf (Y, f_y);
   specify
-    (A_T => Y) = (0.1497, 0.1005);
-    (A_F => Y) = (0.1497, 0.1005);
+    (A_T => Y) = (0.1510, 0.1012);
+    (A_F => Y) = (0.1508, 0.1010);
   endspecify
 endmodule
 
@@ -136,9 +136,9 @@ module skedl_dr__s2dr_1 (A, CLK, X_T, X_F);
   buf (X_T, q_x_t);
   buf (X_F, q_x_f);
   specify
-    (CLK => X_T) = (0.2544, 0.2058);
-    (CLK => X_F) = (0.2540, 0.2057);
-    $setup(A, posedge CLK, 0.1338, notifier);
+    (CLK => X_T) = (0.2550, 0.2066);
+    (CLK => X_F) = (0.2546, 0.2065);
+    $setup(A, posedge CLK, 0.1335, notifier);
     $hold(negedge CLK, A, 0.0000, notifier);
   endspecify
 endmodule
