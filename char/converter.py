@@ -30,6 +30,7 @@ import re
 
 import numpy as np
 
+from .libtext import cached_bench, pg_pins
 from . import kit
 from . import measure as M
 from .domino import CORNERS, DominoBench, T0
@@ -227,14 +228,8 @@ def expected_state(cell, clk, a):
 
 
 # ---- tasks (worker processes; one bench per circuit) ---------------------------------------
-_benches = {}
-
-
 def bench(netlist, cell, corner, nodeset=None):
-    key = (netlist, cell, corner, tuple(sorted((nodeset or {}).items())))
-    if key not in _benches:
-        _benches[key] = ConverterBench(netlist, cell, corner, nodeset)
-    return _benches[key]
+    return cached_bench(ConverterBench, netlist, cell, corner, nodeset)
 
 
 def run_task(task):
@@ -318,10 +313,7 @@ def cell_text(cell, d, area, vdd, table, max_cap):
     for (clk, a), v in sorted(d["leak"].items(), key=lambda kv: when(cell, *kv[0])):
         out += [f"{I}leakage_power () {{", f'{I}    when : "{when(cell, clk, a)}";',
                 f"{I}    value : {v * nw:.7f};", f"{I}}}"]
-    for pg, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
-                    ("VPWR", "primary_power")):
-        out += [f'{I}pg_pin ("{pg}") {{', f'{I}    pg_type : "{typ}";',
-                f'{I}    voltage_name : "{pg}";', f"{I}}}"]
+    out += pg_pins(I)
     power_pins = [f'{I}    related_power_pin : "VPWR";', f'{I}    related_ground_pin : "VGND";']
     cs, as_ = d["cslews"]
     for p in ("CLK", pin):

@@ -27,6 +27,7 @@ import time
 
 import numpy as np
 
+from .libtext import cached_bench, pg_pins
 from . import dualrail as D
 from . import kit
 from . import converter as C
@@ -132,14 +133,8 @@ def cells_built(gds_dir):
 
 
 # ---- simulation tasks (run in worker processes, one bench per circuit) ----------------------
-_benches = {}
-
-
 def bench(netlist, cell, corner, nodeset=None):
-    key = (netlist, cell, corner, tuple(sorted((nodeset or {}).items())))
-    if key not in _benches:
-        _benches[key] = DominoBench(netlist, cell, corner, nodeset)
-    return _benches[key]
+    return cached_bench(DominoBench, netlist, cell, corner, nodeset)
 
 
 def run_task(task):
@@ -337,10 +332,7 @@ def cell_text(cell, d, area, vdd):
     for (clk, code), v in sorted(leak.items(), key=lambda kv: when(cell, *kv[0])):
         out += [f"{I}leakage_power () {{", f'{I}    when : "{when(cell, clk, code)}";',
                 f"{I}    value : {v * nw:.7f};", f"{I}}}"]
-    for pg, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
-                    ("VPWR", "primary_power")):
-        out += [f'{I}pg_pin ("{pg}") {{', f'{I}    pg_type : "{typ}";',
-                f'{I}    voltage_name : "{pg}";', f"{I}}}"]
+    out += pg_pins(I)
     power_pins = [f'{I}    related_power_pin : "VPWR";', f'{I}    related_ground_pin : "VGND";']
     for pin in [D.CLK] + D.input_rails(cell):
         rise, fall = d["cap"][pin]

@@ -14,6 +14,7 @@ import itertools
 
 import numpy as np
 
+from .libtext import cached_bench, pg_pins
 from . import measure as M
 from .cell import CellBench, arcs
 from .domino import CORNERS
@@ -146,14 +147,8 @@ class StaticBench(CellBench):
 
 
 # ---- tasks (worker processes; one bench per circuit) ---------------------------------------
-_benches = {}
-
-
 def bench(netlist, cell, corner):
-    key = (netlist, cell, corner)
-    if key not in _benches:
-        _benches[key] = StaticBench(netlist, cell, corner)
-    return _benches[key]
+    return cached_bench(StaticBench, netlist, cell, corner)
 
 
 def run_task(task):
@@ -213,10 +208,7 @@ def cell_text(cell, d, area, vdd, table, max_cap):
     for code, v in sorted(d["leak"].items(), key=lambda kv: when(cell, kv[0])):
         out += [f"{I}leakage_power () {{", f'{I}    when : "{when(cell, code)}";',
                 f"{I}    value : {v * nw:.7f};", f"{I}}}"]
-    for pg, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"),
-                    ("VPWR", "primary_power")):
-        out += [f'{I}pg_pin ("{pg}") {{', f'{I}    pg_type : "{typ}";',
-                f'{I}    voltage_name : "{pg}";', f"{I}}}"]
+    out += pg_pins(I)
     power_pins = [f'{I}    related_power_pin : "VPWR";', f'{I}    related_ground_pin : "VGND";']
     for pin in ins:
         rise, fall = d["cap"][pin]
