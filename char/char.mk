@@ -58,3 +58,9 @@ keeper: models venv
 	$(PY) -m char.keeper --report reports/keeper.md --jobs $(JOBS)
 family: models venv
 	$(PY) -m char.family --report reports/family.md --jobs $(JOBS)
+
+# Precharged CLK foot study (issue 5): NED per cell with the feet as drawn, precharged, or
+# merged into one precharged foot -> reports/foot_study.md/.csv (schematic, tt).
+.PHONY: foot-study
+foot-study: models venv
+	$(PY) -m char.foot_study --jobs $(JOBS)
