@@ -46,17 +46,31 @@ def feet(text):
     return out
 
 
+def foot_precharges(text, names):
+    """Lines of pfets that already precharge one of the feet `names` (gate CLK, source VPWR)."""
+    return [l for l in text.splitlines(True) if l.startswith("X") and len(l.split()) > 5 and
+            "pfet" in l.split()[5] and l.split()[1] in names and l.split()[2:4] == ["CLK", "VPWR"]]
+
+
+def floating_feet(text):
+    """Feet with no precharge device (the ones the `pre` variant precharges)."""
+    names = feet(text)
+    done = {l.split()[1] for l in foot_precharges(text, names)}
+    return [n for n in names if n not in done]
+
+
 def variant(text, kind):
     """The CDL text of one variant (see the module doc)."""
     if kind == "drawn":
         return text
     names = feet(text)
     if kind == "pre":
-        add = "".join(f"XPFOOT{i} {n} CLK VPWR VPB {PFET}\n" for i, n in enumerate(names))
+        add = "".join(f"XPFOOT{i} {n} CLK VPWR VPB {PFET}\n" for i, n in enumerate(floating_feet(text)))
         return text.replace(".ends", add + ".ends", 1)
     if kind == "shared":
-        keep = [l for l in text.splitlines(True)
-                if not (l.startswith("X") and l.split()[1] in names and l.split()[2:4] == ["CLK", "VGND"])]
+        drop = set(foot_precharges(text, names))
+        keep = [l for l in text.splitlines(True) if l not in drop and
+                not (l.startswith("X") and l.split()[1] in names and l.split()[2:4] == ["CLK", "VGND"])]
         body = "".join(keep)
         for n in names:
             body = re.sub(rf"(?<![\w]){re.escape(n)}(?![\w])", "FOOT", body)
@@ -83,7 +97,7 @@ def run(cell, kind):
         cy = DualRailRun(path, cell, list(ins), list(outs), func, corner="tt", load=LOAD).run()
     q = np.array([c["charge"] for c in cy if "charge" in c])
     rise = max(v for c in cy for k, v in c.items() if k.endswith("_rise"))
-    return dict(cell=cell, variant=kind, feet=len(feet(text)), ok=all(c["ok"] for c in cy),
+    return dict(cell=cell, variant=kind, feet=len(feet(text)), floating=len(floating_feet(text)), ok=all(c["ok"] for c in cy),
                 vectors=len(cy), q_min=q.min(), q_max=q.max(), ned=M.ned(q), rise=rise)
 
 
@@ -100,9 +114,9 @@ def main(argv=None):
     secs = time.monotonic() - t0
     with open(a.csv, "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["cell", "variant", "feet", "vectors_ok", "q_min_fC", "q_max_fC", "ned_pct", "rise_max_ps"])
+        w.writerow(["cell", "variant", "feet", "floating_feet", "vectors_ok", "q_min_fC", "q_max_fC", "ned_pct", "rise_max_ps"])
         for r in res:
-            w.writerow([r["cell"], r["variant"], r["feet"], r["ok"], f"{r['q_min']*1e15:.3f}",
+            w.writerow([r["cell"], r["variant"], r["feet"], r["floating"], r["ok"], f"{r['q_min']*1e15:.3f}",
                         f"{r['q_max']*1e15:.3f}", f"{r['ned']*100:.2f}", f"{r['rise']*1e12:.1f}"])
     by = {(r["cell"], r["variant"]): r for r in res}
     L = ["# Precharged CLK foot: supply charge per cycle at schematic level", "",
@@ -110,16 +124,16 @@ def main(argv=None):
          "tt_025C_1v80, the proofs' protocol on the hand-written CDL (no layout, no wiring): every",
          "ordered pair of codes with a precharge between, 5 fF per output rail; charge = VPWR+VPB",
          "per cycle; NED = (max - min) / max. Variants rewrite only the CLK feet: `drawn` as in",
-         "cdl/, `pre` a pfet_01v8 W 0.42 precharging each foot, `shared` one W 1.04 foot for the",
+         "cdl/, `pre` a pfet_01v8 W 0.42 on each floating foot, `shared` one W 1.04 foot for the",
          "whole cell, precharged. Rise = worst CLK-to-output 50 % delay.", "",
-         "| cell | feet | NED drawn | NED pre | NED shared | Q drawn fC | Q pre fC | Q shared fC | "
+         "| cell | feet (floating) | NED drawn | NED pre | NED shared | Q drawn fC | Q pre fC | Q shared fC | "
          "rise drawn / pre / shared ps | vectors |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells():
         d, p, s = (by[(c, v)] for v in VARIANTS)
         q = lambda r: f"{r['q_min']*1e15:.2f}-{r['q_max']*1e15:.2f}"
         ok = "all pass" if all(r["ok"] for r in (d, p, s)) else "FAIL"
-        L.append(f"| {c} | {d['feet']} | {d['ned']*100:.2f} % | {p['ned']*100:.2f} % | "
+        L.append(f"| {c} | {d['feet']} ({d['floating']}) | {d['ned']*100:.2f} % | {p['ned']*100:.2f} % | "
                  f"{s['ned']*100:.2f} % | {q(d)} | {q(p)} | {q(s)} | "
                  f"{d['rise']*1e12:.0f} / {p['rise']*1e12:.0f} / {s['rise']*1e12:.0f} | {ok} |")
     L += ["", "Reading: a floating foot is charged from the dynamic node whenever its branch input is",

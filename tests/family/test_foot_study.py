@@ -24,11 +24,11 @@ def test_point_reproduces(cell, kind):
     assert got["q_max"] * 1e15 == pytest.approx(float(row["q_max_fC"]), rel=2e-3)
 
 
-def test_precharged_foot_lowers_ned_for_every_cell():
-    rows = list(csv.DictReader(open(CSV)))
-    for cell in {r["cell"] for r in rows}:
-        drawn, pre = (float(committed(cell, k)["ned_pct"]) for k in ("drawn", "pre"))
-        assert pre < drawn, cell
+def test_precharged_foot_lowers_ned_for_every_cell_with_floating_feet():
+    rows = [r for r in csv.DictReader(open(CSV)) if r["variant"] == "drawn" and int(r["floating_feet"])]
+    assert rows
+    for r in rows:
+        assert float(committed(r["cell"], "pre")["ned_pct"]) < float(r["ned_pct"]), r["cell"]
 
 
 def test_variants_rewrite_only_the_feet():
@@ -36,5 +36,7 @@ def test_variants_rewrite_only_the_feet():
     pre, shared = S.variant(text, "pre"), S.variant(text, "shared")
     assert pre.count("pfet_01v8 ") == text.count("pfet_01v8 ") + 6      # one per foot
     assert shared.count(" CLK VGND ") == 1 and shared.count("FOOT CLK VPWR") == 1
+    assert S.floating_feet(pre) == [] and S.variant(pre, "pre") == pre   # nothing left to add
+    assert S.variant(pre, "shared").count("FOOT CLK VPWR") == 1
     with pytest.raises(ValueError):
         S.variant(".subckt x A\n.ends\n", "pre")
