@@ -7,13 +7,19 @@ present: X_T fires iff the function is 1 for every completion of the null inputs
 """
 import itertools
 
-from .functions import FUNCTIONS
+from .functions import FUNCTIONS, OTHER
 
 CLK = "CLK"
 
 
 def spec(cell):
-    return FUNCTIONS[cell]
+    """(inputs, outputs, function) of a domino cell, or of a latch (Q = D, it times as a
+    domino buffer: char/latch.py)."""
+    if cell in FUNCTIONS:
+        return FUNCTIONS[cell]
+    if cell in OTHER and OTHER[cell][0] == "latch":
+        return OTHER[cell][1:]
+    raise KeyError(f"{cell}: not a dual-rail domino cell or latch in char/functions.py")
 
 
 def rails(name):

@@ -1,9 +1,9 @@
 """`make lib`: Liberty of every cell (build/gds/*.gds) at three corners from the extracted
 netlists (build/pex/<cell>.spice), with the domino bench (char/domino.py) and, for the static
-cells of char/functions.py OTHER, the static bench (char/static.py), and for the converters
-(single-rail in, dual-rail out) the converter bench (char/converter.py), in parallel processes.
-Every cell in build/gds is modelled or the run stops naming it (the latch kind has no bench
-yet): none is skipped.
+cells of char/functions.py OTHER, the static bench (char/static.py), for the converters
+(single-rail in, dual-rail out) the converter bench (char/converter.py), and for the latches the
+domino bench plus their setup_falling constraint (char/latch.py), in parallel processes.
+Every cell in build/gds is modelled or the run stops naming it: none is skipped.
 
     python -m char.liberty --pex build/pex --gds build/gds --lef build/lef/skedl_dr.lef \
         --out lib [--jobs N] [--corners tt_025C_1v80 ...]
@@ -31,6 +31,7 @@ from .libtext import cached_bench, pg_pins
 from . import dualrail as D
 from . import kit
 from . import converter as C
+from . import latch as L
 from . import static as S
 from .domino import CORNERS, DominoBench, expected_state
 from .functions import FUNCTIONS, OTHER
@@ -100,7 +101,8 @@ def lef_area(lef, cell):
 
 
 # Cell kinds of char/functions.py that have a Liberty model here.
-MODELLED = {"domino": "char/domino.py", S.KIND: "char/static.py", C.KIND: "char/converter.py"}
+MODELLED = {"domino": "char/domino.py", S.KIND: "char/static.py", C.KIND: "char/converter.py",
+            L.KIND: "char/domino.py + char/latch.py"}
 
 
 class NoModel(Exception):
@@ -175,6 +177,8 @@ def run_any(task):
         return S.run_task(task[1])
     if task[0] == C.KIND:
         return C.run_task(task[1])
+    if task[0] == L.KIND:
+        return L.run_task(task[1])
     return run_task(task)
 
 
@@ -202,6 +206,14 @@ def characterize(netlists, corners, jobs):
                     skeys.insert(0, (cell, corner, key))
                     stasks.insert(0, (C.KIND, t))
         grid = {(c, k): kit_index(c, k) for c in netlists for k in corners}
+        # latch cells: the setup_falling bisections, also first (domino arcs come below)
+        for cell, nl in netlists.items():
+            if L.is_latch(cell):
+                for corner in corners:
+                    load = grid[(cell, corner)][1][0] * 1e-12
+                    for key, t in L.tasks(cell, nl, corner, load):
+                        skeys.insert(0, (cell, corner, key))
+                        stasks.insert(0, (L.KIND, t))
         # phase 1: the slowest code of every arc that several codes exercise (middle point)
         arcs, probe = {}, []
         for cell, nl in netlists.items():
@@ -271,6 +283,10 @@ def characterize(netlists, corners, jobs):
             s, l = grid[(cell, corner)]
             d = data[(cell, corner)] = {"kind": "domino", "slews": s, "loads": l, "arcs": {}, "leak": {}, "cap": {},
                                         "clk_energy": results[("clock_only", cell, corner)]}
+            if L.is_latch(cell):
+                d["kind"] = L.KIND
+                d.update(L.assemble(cell, corner, {k[2]: v for k, v in sres.items()
+                                                   if k[:2] == (cell, corner)}))
             for (c, k, pin, rail), code in chosen.items():
                 if (c, k) != (cell, corner):
                     continue
@@ -350,6 +366,8 @@ def cell_text(cell, d, area, vdd):
             out += _table("fall_power", "power_inputs_1", s, None,
                           [x["e_fall"] * pj for x in e], I + "        ")
             out += [f"{I}    }}"]
+        if d.get("cons") and pin in d["cons"]:  # latch: setup_falling of the D rails
+            out += L.timing_text(cell, d, pin, _table, I + "    ")
         out.append(f"{I}}}")
     half_cv2 = 0.5 * np.array(l)[None, :] * 1e-12 * vdd ** 2
     clk_e = {k: np.array([x[k] for x in d["clk_energy"]])[:, None] for k in ("e_rise", "e_fall")}
@@ -410,7 +428,7 @@ def library_text(corner, cells_data, areas):
             f'        index_1("{seq}");', f'        index_2("{seq}");', "    }",
             "    power_lut_template (\"power_inputs_1\") {",
             '        variable_1 : "input_transition_time";', f'        index_1("{seq}");', "    }"]
-    if any(d["kind"] == C.KIND for d in cells_data.values()):  # setup/hold of converter inputs
+    if any(d["kind"] in (C.KIND, L.KIND) for d in cells_data.values()):  # constraint tables
         out += [f'    lu_table_template ("{C.CONSTRAINT_TEMPLATE}") {{',
                 '        variable_1 : "related_pin_transition";',
                 '        variable_2 : "constrained_pin_transition";',

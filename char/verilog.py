@@ -21,12 +21,18 @@ at the middle delay grid point; $setup(A, posedge CLK) and $hold(negedge CLK, A)
 larger of the rise/fall constraints at the middle point of the constraint grid; a limit below
 zero (the measured hold is negative: A may move shortly before CLK falls) is written as 0,
 since $setup/$hold limits cannot be negative; a notifier sets both rails to X.
+
+Latches (kind "latch"; char/latch.py): the domino model of Q = D with capture: a Q rail fires
+only while the other Q rail is 0 (the rail interlock), so once a rail fired, the other D rail
+rising, or D precharging, changes nothing until CLK falls. Specify: the domino arcs and
+$setup(posedge D rail, negedge CLK) with the setup_falling value at the middle constraint point.
 """
 import argparse
 import os
 
 from . import converter as C
 from . import dualrail as D
+from . import latch as LT
 from . import static as S
 from .cell import SUPPLY, subckt_ports
 from .functions import FUNCTIONS, OTHER
@@ -58,7 +64,8 @@ def rail_expr(cell, rail):
     return f
 
 
-def module(cell, delays):
+def module(cell, delays, setup=None):
+    """Domino (setup None) or latch module (setup: {D rail: ns} of setup_falling)."""
     ins, outs = D.input_rails(cell), D.output_rails(cell)
     invalid = " | ".join(f"({t} & {f})" for t, f in (D.rails(n) for n in D.spec(cell)[0]))
     regs = {o: "q_" + o.lower() for o in outs}
@@ -68,18 +75,39 @@ def module(cell, delays):
          f"  always @({' or '.join([D.CLK] + ins)}) begin",
          f"    if ({D.CLK} === 1'b0) begin"]
     L += [f"      {r} = 1'b0;" for r in regs.values()]
-    L += [f"    end else if ({D.CLK} !== 1'b1 || ({invalid}) !== 1'b0) begin"]
+    if setup is None:
+        L += [f"    end else if ({D.CLK} !== 1'b1 || ({invalid}) !== 1'b0) begin"]
+    else:  # latch: an invalid input pair only matters before a rail has been captured
+        held = " | ".join(regs.values())
+        L += [f"    end else if ({D.CLK} !== 1'b1 || (({invalid}) !== 1'b0 && ({held}) !== 1'b1)) begin"]
     L += [f"      {r} = 1'bx;" for r in regs.values()]
     L += ["    end else begin"]
-    L += [f"      {regs[o]} = {regs[o]} | ({rail_expr(cell, o)});" for o in outs]
+    if setup is None:
+        L += [f"      {regs[o]} = {regs[o]} | ({rail_expr(cell, o)});" for o in outs]
+    else:  # latch: the rail interlock of each output pair
+        other = {t: f for n in D.spec(cell)[1] for t, f in [D.rails(n), D.rails(n)[::-1]]}
+        L += [f"      {regs[o]} = {regs[o]} | (({rail_expr(cell, o)}) & ~{regs[other[o]]});"
+              for o in outs]
     L += ["    end", "  end"]
     L += [f"  buf ({o}, {r});" for o, r in regs.items()]
     L += ["  specify"]
     for (pin, rail), d in sorted(delays.items(), key=lambda kv: (kv[0][1], kv[0][0] != D.CLK)):
         fall = d.get("fall", d["rise"])
         L.append(f"    ({pin} => {rail}) = ({d['rise']:.4f}, {fall:.4f});")
+    for pin, t in sorted((setup or {}).items()):
+        L.append(f"    $setup(posedge {pin}, negedge {D.CLK}, {max(0.0, t):.4f});")
     L += ["  endspecify", "endmodule", ""]
     return L
+
+
+def latch_setup(lib_text, cell):
+    """{D rail: ns}: setup_falling at the middle constraint point."""
+    out = {}
+    for g in timing_groups(lib_text, cell):
+        if g["timing_type"] == LT.TIMING_TYPE:
+            v = g["tables"]["rise_constraint"]
+            out[g["pin"]] = float(v[2][len(v[0]) // 2, len(v[1]) // 2])
+    return out
 
 
 def mid_constraints(lib_text, cell):
@@ -147,6 +175,9 @@ def verilog_text(lib_path):
         if f'cell ("{cell}")' in text:
             if C.is_converter(cell):
                 out += converter_module(cell, mid_delays(text, cell), mid_constraints(text, cell))
+                continue
+            if LT.is_latch(cell):
+                out += module(cell, mid_delays(text, cell), latch_setup(text, cell))
                 continue
             if not S.is_static(cell):
                 raise SystemExit(f"make verilog: {cell}: kind '{OTHER[cell][0]}' has no "

@@ -2,7 +2,8 @@
 extracted netlists: each within 2 % of the committed value. Every cell of the library gets at
 least one point (one drawn per cell first, the rest drawn from all points). Converter cells
 (char/converter.py) also get one point of each timing type (CLK rise and fall arcs, setup and
-hold constraints) drawn with the same seed: a constraint point re-runs the whole bisection."""
+hold constraints) drawn with the same seed, and latch cells (char/latch.py) one setup_falling
+point each: a constraint point re-runs the whole bisection."""
 import pathlib
 import random
 
@@ -10,6 +11,7 @@ import pytest
 
 from char import converter as C
 from char import dualrail as D
+from char import latch as L
 from char.domino import DominoBench
 from char import static as S
 from char.libread import cells, timing_groups
@@ -57,6 +59,18 @@ def converter_points(seed):
 CONV_POINTS = converter_points(SEED)
 
 
+def latch_points(seed):
+    """One setup_falling point per latch cell, drawn from every corner."""
+    rng, groups = random.Random(seed), {}
+    for p in all_points():
+        if L.is_latch(p[1]) and p[2]["timing_type"] == L.TIMING_TYPE:
+            groups.setdefault(p[1], []).append(p)
+    return [rng.choice(groups[k]) for k in sorted(groups)]
+
+
+LATCH_POINTS = latch_points(SEED)
+
+
 def rerun_converter(b, text_loads, g, name, slew, load):
     """Value (ns) of a converter table point re-run: CLK arcs as one transient, constraints by
     the bisection of char/converter.py (index_1 CLK slew, index_2 A slew; the smallest load of
@@ -98,6 +112,29 @@ def test_converter_points_cover_every_type():
                                         "setup_rising"]
 
 
+def rerun_latch_setup(corner, cell, g, slew, load):
+    """A latch setup_falling point (ns): index_1 CLK slew, index_2 D slew, the smallest load
+    of the delay grid (as `make lib` uses)."""
+    b = bench(cell, corner)
+    return b.setup(g["pin"], slew * 1e-9, load * 1e-9, delay_loads(corner, cell)[0] * 1e-12) * 1e9
+
+
+@pytest.mark.parametrize("corner,cell,g,name,i,j,slew,load,value", LATCH_POINTS,
+                         ids=[f"{p[0]}-{p[1]}-{p[2]['pin']}-{p[4]}{p[5]}" for p in LATCH_POINTS])
+def test_latch_setup_point_reproduces(corner, cell, g, name, i, j, slew, load, value):
+    assert rerun_latch_setup(corner, cell, g, slew, load) == pytest.approx(value, rel=REL)
+
+
+def bench(cell, corner):
+    key = (cell, corner)
+    netlist = str(BUILD / "pex" / f"{cell}.spice")
+    if key not in _benches:
+        _benches[key] = (S.StaticBench(netlist, cell, corner) if S.is_static(cell) else
+                         L.LatchBench(netlist, cell, corner) if L.is_latch(cell) else
+                         DominoBench(netlist, cell, corner))
+    return _benches[key]
+
+
 @pytest.mark.parametrize("corner,cell,g,name,i,j,slew,load,value", POINTS,
                          ids=[f"{p[0]}-{p[1]}-{p[2]['related_pin']}-{p[2]['pin']}-{p[3]}-{p[4]}{p[5]}"
                               for p in POINTS])
@@ -107,12 +144,10 @@ def test_point_reproduces(corner, cell, g, name, i, j, slew, load, value):
                               slew, load)
         assert got == pytest.approx(value, rel=REL)
         return
-    key = (cell, corner)
-    netlist = str(BUILD / "pex" / f"{cell}.spice")
-    if key not in _benches:
-        _benches[key] = (S.StaticBench(netlist, cell, corner) if S.is_static(cell) else
-                         DominoBench(netlist, cell, corner))
-    b = _benches[key]
+    if L.is_latch(cell) and name.endswith("_constraint"):
+        assert rerun_latch_setup(corner, cell, g, slew, load) == pytest.approx(value, rel=REL)
+        return
+    b = bench(cell, corner)
     if S.is_static(cell):
         side = {p: v for p, v in g["vector"].items()}
         got = b.point(g["related_pin"], side, slew * 1e-9, load * 1e-12)

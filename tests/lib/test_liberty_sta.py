@@ -7,6 +7,7 @@ import subprocess
 import pytest
 
 from char import converter as C
+from char import latch as L
 from char import dualrail as D
 from char import static as S
 from libpaths import CELLS, LIBS
@@ -52,6 +53,10 @@ def test_sta_reads_without_warnings(lib, tmp_path):
         data = re.findall(r" (\w+) -> (\w+)\n  combinational\n  (.*)", arcs)
         assert data and all(e == "^ -> ^" for _, _, e in data), arcs
         assert sorted((p, r) for p, r, _ in data) == sorted(D.data_arcs(c)), arcs
+        # latch: a setup check of each D rail's rise against CLK falling, nothing else
+        checks = re.findall(r" CLK -> (\w+)\n  (setup|hold)\n  (.*)", arcs)
+        assert sorted(checks) == (sorted((r, "setup", "v -> ^") for r in D.input_rails(c))
+                                  if L.is_latch(c) else []), arcs
 
 
 def check_converter_arcs(cell, arcs):

@@ -6,7 +6,9 @@ code (X out exactly where the function depends on that input), against char/func
 output at every code against a DC operating point of the extracted netlist.
 Converters (char/converter.py): precharge and evaluate at A = 0 and 1, A = X (X on both rails
 in evaluate, 0 in precharge), CLK = X, and A switching in evaluate (a setup/hold violation:
-both rails 1, as the hardware shows), against char/functions.py and one SPICE run."""
+both rails 1, as the hardware shows), against char/functions.py and one SPICE run.
+Latches (char/latch.py): the domino steps, with capture: after a rail fired, D precharging or
+the other D rail rising leaves Q as it is; an invalid pair before capture gives X."""
 import itertools
 
 import subprocess
@@ -16,6 +18,7 @@ import pytest
 
 from char import converter as C
 from char import dualrail as D
+from char import latch as L
 from char import static as S
 from char.domino import DominoBench
 from char.verilog import verilog_text
@@ -51,12 +54,35 @@ def steps(cell):
     return out + [("pre-null", 0, D.rail_levels(cell, null), low)]
 
 
-def icarus(cell, tmp_path):
+def latch_steps(cell):
+    """Like steps(), for a latch: capture instead of the domino's invalid-after-fire X."""
+    null = (None,) * len(D.spec(cell)[0])
+    low, xx = {o: "0" for o in D.output_rails(cell)}, {o: "x" for o in D.output_rails(cell)}
+    bad = {r: 1 for r in D.input_rails(cell)}
+    out = []
+    for code in D.valid_codes(cell):
+        c, flip = "".join(map(str, code)), tuple(1 - v for v in code)
+        lv, fire = D.rail_levels(cell, code), {k: str(v) for k, v in D.fired(cell, code).items()}
+        out += [("pre-null", 0, D.rail_levels(cell, null), low), (f"pre{c}", 0, lv, low),
+                (f"eval{c}", 1, lv, fire),                         # data before CLK rises
+                (f"drop{c}", 1, D.rail_levels(cell, null), fire),  # D precharges: Q holds
+                (f"flip{c}", 1, D.rail_levels(cell, flip), fire),  # other rail rises: ignored
+                (f"both{c}", 1, bad, fire),                        # both rails after capture
+                ("pre-null", 0, D.rail_levels(cell, null), low),
+                ("eval-null", 1, D.rail_levels(cell, null), low),
+                (f"late{c}", 1, lv, fire),                         # data after CLK rises
+                ("pre-null", 0, D.rail_levels(cell, null), low),
+                ("eval-null", 1, D.rail_levels(cell, null), low),
+                (f"invalid{c}", 1, bad, xx)]                       # before capture: X
+    return out + [("pre-null", 0, D.rail_levels(cell, null), low)]
+
+
+def icarus(cell, tmp_path, stimulus=None):
     ins, outs = [D.CLK] + D.input_rails(cell), D.output_rails(cell)
     tb = ["`timescale 1ns / 1ps", "module tb;", f"  reg {', '.join(ins)};",
           f"  wire {', '.join(outs)};",
           f"  {cell} dut ({', '.join(f'.{p}({p})' for p in ins + outs)});", "  initial begin"]
-    for label, clk, lv, _ in steps(cell):
+    for label, clk, lv, _ in stimulus or steps(cell):
         tb.append(f"    {D.CLK} = {clk}; " + " ".join(f"{p} = {v};" for p, v in lv.items()))
         tb.append(f'    #{STEP} $display("R {label} ' + " ".join(["%b"] * len(outs)) +
                   f'", {", ".join(outs)});')
@@ -226,7 +252,8 @@ def test_icarus_matches_functions_and_spice(cell, tmp_path):
         return static_icarus_matches(cell, tmp_path)
     if C.is_converter(cell):
         return converter_matches(cell, tmp_path)
-    sim, want = icarus(cell, tmp_path), steps(cell)
+    want = latch_steps(cell) if L.is_latch(cell) else steps(cell)
+    sim = icarus(cell, tmp_path, want)
     assert len(sim) == len(want)
     for got, (label, _, _, exp) in zip(sim, want):
         assert got == exp, (label, got, exp)
