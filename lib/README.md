@@ -1,4 +1,4 @@
-# Liberty views of the Skedl dual-rail domino cells (and their static and converter cells)
+# Liberty views of the Skedl dual-rail domino cells (and their static, converter and latch cells)
 
 `make lib` writes `skedl_dr__tt_025C_1v80.lib`, `skedl_dr__ss_100C_1v60.lib` and
 `skedl_dr__ff_n40C_1v95.lib` (char/liberty.py) for every cell in `build/gds`, from the extracted
@@ -128,3 +128,17 @@ cell of that name), as for the domino cells.
   the middle grid point, `$setup(A, posedge CLK)` with the larger of the rise/fall setup at the
   middle constraint point, `$hold(negedge CLK, A)` likewise but not below 0; a notifier sets
   both rails to X.
+
+## Latch cells (char/latch.py)
+
+The dual-rail precharged latch (Q = D) times as a domino buffer: CLK rising_edge / falling_edge
+arcs to Q_T and Q_F and positive-unate D_T -> Q_T, D_F -> Q_F arcs, measured by the domino bench.
+What makes it a latch is capture (reports/family.md, contract after the seed thesis, Table 4.1):
+once a Q rail fired, D precharging or the other D rail rising is ignored until CLK falls, so
+there is no constraint on D's falling edge. The functional constraint on D's rising edge is a
+`setup_falling` check of each D rail to CLK (rise_constraint only; D rails never fall in
+evaluate), on the kit flop's 3x3 constraint grid (CLK slew x D slew), each point a bisection
+to 0.2 ps: the Q rail must cross 50 % no later than 1.10x its D -> Q delay with CLK falling long
+after, reach 90 % VDD, and the other Q rail stay below 10 % VDD. OpenSTA reports it as a setup
+check of D against the falling CLK edge. The Verilog model (verilog/skedl_dr.v) captures the
+first rail (rail interlock) and carries `$setup(posedge D_x, negedge CLK, t)` at the middle point.
