@@ -19,3 +19,9 @@ route-trial: cells
 	  SKEDL_BLOCK_NETLIST=$(CURDIR)/block/route_trial.v \
 	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	  WORK_HOME=$(ROUTE_TRIAL_DIR)/work NUM_CORES=$(JOBS)
+
+# Gate-level simulation (Icarus) of the routed block over all 256 (x, k) combinations.
+BLOCK_FINAL := $(BLOCK_DIR)/work/results/sky130hd/sbox_dr/base/6_final.v
+.PHONY: block-sim
+block-sim: venv
+	$(PY) block/sim_sbox.py $(BLOCK_FINAL)

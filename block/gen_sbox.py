@@ -2,7 +2,7 @@
 outputs through the full adder and MAJ3), as a structural Verilog netlist of Skedl cells.
 
     x[3:0], k[3:0] (single rail) -> s2dr converters -> xor2 (key) -> S-box logic -> latch -> q
-    q pairs -> cnor (active-low done per pair) -> kit and4 -> done
+    q pairs -> cnor (active-low done per pair) -> kit or4 -> done_n (low once every pair is valid)
     CLK -> clkbuf (precharge clock driver) -> every precharged cell
 
 The S-box is mapped by Yosys/ABC onto AND/OR/XOR/MUX/AOI3/OAI3 and their complements; in
@@ -136,7 +136,8 @@ def build(mod):
             progress = True
         if not progress:
             raise SystemExit("S-box netlist has a loop or an unknown driver")
-    # Outputs: dual-rail latch per S-box bit, completion NOR per pair, one kit and4 for done.
+    # Outputs: dual-rail latch per S-box bit, completion NOR per pair, one kit or4:
+    # done_n (active low) falls only when every pair is valid (every cnor Y low).
     done_n = []
     for i, b in enumerate(ports["y"]["bits"]):
         t, f = rails(b)
@@ -145,7 +146,7 @@ def build(mod):
         nl.wires.append(dn)
         nl.cell(LIB + "cnor_1", {"A_T": f"q_t[{i}]", "A_F": f"q_f[{i}]", "Y": dn, **pwr})
         done_n.append(dn)
-    nl.cell("sky130_fd_sc_hd__and4_1", {"A": done_n[0], "B": done_n[1], "C": done_n[2], "D": done_n[3],
+    nl.cell("sky130_fd_sc_hd__or4_1", {"A": done_n[0], "B": done_n[1], "C": done_n[2], "D": done_n[3],
                                         "X": "done_n", "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR", "VNB": "VGND"})
     # Checksum of the S-box outputs: full adder (y0 + y1 + y2), MAJ3 (y1, y2, y3),
     # AO21 (y0 y1 + y3) and OA21 ((y2 + y3) y0).

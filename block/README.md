@@ -4,7 +4,7 @@
   complements, checks the mapped gates against the S-box table, and writes a structural netlist
   of Skedl cells: s2dr converters on x and k, xor2 key addition, the S-box gates (a complement is
   free in dual rail: the wires are exchanged), dual-rail latches on the outputs, cnor completion
-  per output pair into a kit and4, clkbuf on CLK, and a checksum (fa, maj3, a21o, o21a) so that
+  per output pair into a kit or4 (done_n low once every pair is valid), clkbuf on CLK, and a checksum (fa, maj3, a21o, o21a) so that
   every cell type appears.
 - `config.mk`, `constraint.sdc`, `keep_pairs.tcl`, `pre_cts.tcl`: the ORFS set-up (fixed 80 um
   die, netlist as synthesized, internal t/f nets dont_touch, clock nets released for CTS).
