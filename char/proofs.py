@@ -14,7 +14,7 @@ import time
 import numpy as np
 
 from . import measure as M
-from .functions import FUNCTIONS
+from .functions import FUNCTIONS, OTHER
 from .kit import cell_netlist
 from .noise import survives
 from .proofs_run import DualRailRun, skew, static_charges
@@ -28,8 +28,22 @@ CORNERS = {"tt": ("tt", 1.80, 25.0), "ss": ("ss", 1.60, 100.0), "ff": ("ff", 1.9
 KIT = [("sky130_fd_sc_hd__nand2_1", ["A", "B"], "Y"), ("sky130_fd_sc_hd__xor2_1", ["A", "B"], "X")]
 
 
+def dual_rail_cells():
+    """Cells the dual-rail proofs apply to: the domino gates and the latches (Q = D)."""
+    return sorted(list(FUNCTIONS) + [c for c, v in OTHER.items() if v[0] == "latch"])
+
+
+def spec(cell):
+    if cell in FUNCTIONS:
+        return FUNCTIONS[cell]
+    kind, ins, outs, func = OTHER[cell]
+    if kind != "latch":
+        raise KeyError(f"{cell}: not a dual-rail domino cell or latch")
+    return ins, outs, func
+
+
 def run_cell(netlist, cell, corner="tt"):
-    ins, outs, func = FUNCTIONS[cell]
+    ins, outs, func = spec(cell)
     model, vdd, temp = CORNERS[corner]
     return DualRailRun(str(netlist), cell, list(ins), list(outs), func, corner=model, vdd=vdd,
                        temp=temp, load=LOAD)
@@ -48,7 +62,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     t_start = time.monotonic()
     rows, lines, failed = [], [], []
-    cells = sorted(c for c in FUNCTIONS if (pathlib.Path(a.pex) / f"{c}.spice").exists())
+    cells = [c for c in dual_rail_cells() if (pathlib.Path(a.pex) / f"{c}.spice").exists()]
     summary = ["| cell | corner | vectors ok | rise ps (min-max) | precharge fall ps (max) | "
                "t-f skew ps | Q/cycle fC (min-max) | NED | NSD |", "|---|---|---|---|---|---|---|---|---|"]
     noise = ["| cell | glitch survived at ff_n40C_1v95 (1 ns) | spec glitch passes |", "|---|---|---|"]
@@ -61,7 +75,7 @@ def main(argv=None):
             ok = sum(c["ok"] for c in cy)
             if ok != len(cy) or (corner == "tt" and M.ned(q) > SPEC_NED):
                 failed.append(f"{cell} {corner}")
-            outs = FUNCTIONS[cell][1]
+            outs = spec(cell)[1]
             rise = [c[f"{b}_rise"] for c in cy for b in outs if f"{b}_rise" in c]
             fall = [c[f"{b}_fall"] for c in cy for b in outs if f"{b}_fall" in c]
             sk = ", ".join(f"{skew(cy, b) * 1e12:+.1f}" for b in outs)

@@ -11,7 +11,7 @@ from char import measure as M
 from char.functions import FUNCTIONS, OTHER
 from char.kit import cell_netlist
 from char.noise import survives
-from char.proofs import GLITCH_AMP, GLITCH_WIDTH, KIT, LOAD, SPEC_NED, charges, run_cell
+from char.proofs import GLITCH_AMP, GLITCH_WIDTH, KIT, LOAD, SPEC_NED, charges, dual_rail_cells, run_cell
 from char.proofs_run import static_charges
 from verify import flow
 from verify.parasitics import mismatch, wiring_caps
@@ -22,7 +22,7 @@ CELLS_TOOL = BUILD / "cmake" / "bin" / "skedl_cells"
 AND2 = "skedl_dr__and2_1"
 ALL_CELLS = subprocess.run([str(CELLS_TOOL), "--list"], capture_output=True, text=True,
                            check=True).stdout.split()
-LAID_OUT = [c for c in ALL_CELLS if c in FUNCTIONS]  # the dual-rail domino gates
+LAID_OUT = [c for c in ALL_CELLS if c in dual_rail_cells()]  # domino gates and latches
 
 
 @pytest.fixture(scope="module")
