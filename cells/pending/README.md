@@ -15,3 +15,32 @@ registered. Each one waits for a named reason:
   ff glitch spec met; NED 11.45 % after extraction (schematic 7.5 %) > 10 %. Cause: CLK-foot and
   stack nodes charged while CLK is low keep that charge into the next code (circuit issue 5;
   e.g. precharge or reset the feet every cycle).
+- skedl_dr__fa_1 (no layout yet; h_fa session 2026-12-16 ran out of time after the circuit
+  and floorplan work below). Circuit settled at schematic level (cdl/skedl_dr__fa_1.cdl,
+  _2.cdl updated consistently): every CLK foot precharged (XPF1..8, pfet W 0.42) and NX, NY
+  precharged by two pfets each (XPP9B, XPP10B: NX/NY map to themselves under the mirror, so a
+  mirrored layout draws one per half; LVS merges parallel devices). Proofs protocol, 5 fF,
+  65/65 vectors at tt/ss/ff for both drives; NED _1 tt/ss/ff 1.81/2.05/1.23 %, _2 1.48/1.59/
+  1.27 %. Why precharge: with equal wiring loads added to the old CDL (NX, NY 2 fF, NA, NB 1 fF,
+  DS 3 fF, DC 2 fF, CT/CF 0.5 fF, feet 0.5 fF) NED rises 4.73 -> 7.65 % before any junction
+  capacitance; with precharged feet 2.83 %.
+  Floorplan findings for the drawing (right half = f rail, left = t):
+  * The SUM tree is an exact mirror in devices: mirror maps NA <-> NB, DS_T <-> DS_F, XNSB1 <->
+    XNSB3, XNSB2 <-> XNSB4, XNSC1 <-> XNSC2, XNSC3 <-> XNSC4, and NX, NY to themselves. So NA is
+    left only, NB right only; only NX, NY and the inputs B_T, B_F, CIN_T, CIN_F (present in both
+    halves) must cross the axis. Six crossings > 5 met1 lines (Ln, L1, L2, L3, Lp) unless NX and/or
+    NY cross in diffusion: put NX on the nmos axis region (chain NX(0) | CIN_T | DS | CIN_F | NY |
+    B_F | NB | B_T | NX', NX' back to the axis on Ln, symmetric line) and NX's two pfets on the
+    pmos axis region; then B and CIN pairs take L1/L2 and L3/Lp as transposed pairs (xor2 style).
+    NB needs a second region for XNSAF: chain NB'' | A_F | FOOT | CLK | VGND after a break, NB ->
+    NB'' by an li jog at pmos-contact height over the B_T gate.
+  * Per-half nets also shared with COUT (A, B, CIN of that rail) must continue outward to the
+    COUT network; COUT (maj3 geometry, Half with a shifted axis) uses Ln (D), L1 (A), L2 (B, C),
+    Lp (keeper -> X). Each output stage's inverter column blocks the row-B CLK poly bar, so order
+    per half [SUM tree + PPT_S][COUT tree + PPT_C][COUT out][SUM out] with DS on one line over
+    the COUT tree, or CLK on met1 over an inner SUM out stage. Either way every line is used over
+    some span: pin landings (met1.2 from every internal met1) must be chosen where a line ends.
+  * Contacted regions whose node needs a full li vertical (NX, DS, NY, NB, NB'', FOOT) at 680
+    pitch with the input pad at the gate midway (li.3: centres 340 apart); pads whose li must
+    reach L3/Lp pass the pmos contact row, so pmos contacts there need li jogs (maj3 style).
+  Estimated width 48-52 sites. COUT part should take h_maj3's foot-precharged maj3 redraw.
