@@ -4,10 +4,10 @@ every ordered pair of codes with a precharge between, inputs rise 200 ps before 
 fall 100 ps after CLK falls, 5 fF per output rail). Writes reports/foot_study.md and .csv.
 
 Variants, derived from each hand-written CDL by rewriting its CLK feet (nfet, gate CLK, source
-VGND); nothing else changes:
-  drawn   the CDL as written (one CLK foot per branch; feet float in precharge)
-  pre     every foot gets a pfet_01v8 W 0.42 L 0.15 (gate CLK, source VPWR): feet precharged
-  shared  all feet of the cell merged into one nfet W 1.04, precharged by one pfet W 0.42
+VGND); nothing else changes, and the report says which variant the CDL itself is:
+  floating  every foot precharge device removed: feet float in precharge
+  pre       every foot node gets one pfet_01v8 W 0.42 L 0.15 (gate CLK, source VPWR)
+  shared    all feet of the cell merged into one nfet W 1.04, precharged by one pfet W 0.42
 
 Why: a foot whose branch input is high while CLK is low is charged from the precharging dynamic
 node to VDD - Vt and keeps that charge into the next code (the cause of the held a21o/o21a/maj3,
@@ -30,7 +30,7 @@ from .proofs import LOAD
 from .proofs_run import DualRailRun
 from .spice import ROOT
 
-VARIANTS = ("drawn", "pre", "shared")
+VARIANTS = ("floating", "pre", "shared")
 PFET = "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"
 
 
@@ -61,14 +61,16 @@ def floating_feet(text):
 
 def variant(text, kind):
     """The CDL text of one variant (see the module doc)."""
-    if kind == "drawn":
-        return text
     names = feet(text)
+    drop = set(foot_precharges(text, names))
+    bare = "".join(l for l in text.splitlines(True) if l not in drop)
+    if kind == "floating":
+        return bare
     if kind == "pre":
-        add = "".join(f"XPFOOT{i} {n} CLK VPWR VPB {PFET}\n" for i, n in enumerate(floating_feet(text)))
-        return text.replace(".ends", add + ".ends", 1)
+        add = "".join(f"XPFOOT{i} {n} CLK VPWR VPB {PFET}\n"
+                      for i, n in enumerate(dict.fromkeys(names)))
+        return bare.replace(".ends", add + ".ends", 1)
     if kind == "shared":
-        drop = set(foot_precharges(text, names))
         keep = [l for l in text.splitlines(True) if l not in drop and
                 not (l.startswith("X") and l.split()[1] in names and l.split()[2:4] == ["CLK", "VGND"])]
         body = "".join(keep)
@@ -97,7 +99,7 @@ def run(cell, kind):
         cy = DualRailRun(path, cell, list(ins), list(outs), func, corner="tt", load=LOAD).run()
     q = np.array([c["charge"] for c in cy if "charge" in c])
     rise = max(v for c in cy for k, v in c.items() if k.endswith("_rise"))
-    return dict(cell=cell, variant=kind, feet=len(feet(text)), floating=len(floating_feet(text)), ok=all(c["ok"] for c in cy),
+    return dict(cell=cell, variant=kind, feet=len(set(feet(text))), floating=len(set(floating_feet(text))), ok=all(c["ok"] for c in cy),
                 vectors=len(cy), q_min=q.min(), q_max=q.max(), ned=M.ned(q), rise=rise)
 
 
@@ -114,7 +116,7 @@ def main(argv=None):
     secs = time.monotonic() - t0
     with open(a.csv, "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["cell", "variant", "feet", "floating_feet", "vectors_ok", "q_min_fC", "q_max_fC", "ned_pct", "rise_max_ps"])
+        w.writerow(["cell", "variant", "foot_nodes", "floating_in_cdl", "vectors_ok", "q_min_fC", "q_max_fC", "ned_pct", "rise_max_ps"])
         for r in res:
             w.writerow([r["cell"], r["variant"], r["feet"], r["floating"], r["ok"], f"{r['q_min']*1e15:.3f}",
                         f"{r['q_max']*1e15:.3f}", f"{r['ned']*100:.2f}", f"{r['rise']*1e12:.1f}"])
@@ -123,17 +125,19 @@ def main(argv=None):
          "Regenerate: `make foot-study` (char/foot_study.py; " f"{len(res)} runs, {secs:.0f} s).", "",
          "tt_025C_1v80, the proofs' protocol on the hand-written CDL (no layout, no wiring): every",
          "ordered pair of codes with a precharge between, 5 fF per output rail; charge = VPWR+VPB",
-         "per cycle; NED = (max - min) / max. Variants rewrite only the CLK feet: `drawn` as in",
-         "cdl/, `pre` a pfet_01v8 W 0.42 on each floating foot, `shared` one W 1.04 foot for the",
-         "whole cell, precharged. Rise = worst CLK-to-output 50 % delay.", "",
-         "| cell | feet (floating) | NED drawn | NED pre | NED shared | Q drawn fC | Q pre fC | Q shared fC | "
-         "rise drawn / pre / shared ps | vectors |",
-         "|---|---|---|---|---|---|---|---|---|---|"]
+         "per cycle; NED = (max - min) / max. Variants rewrite only the CLK feet: `floating` with no",
+         "foot precharge, `pre` one pfet_01v8 W 0.42 per foot node, `shared` one W 1.04 foot for",
+         "the whole cell, precharged. Column CDL: which of them cdl/ is. Rise = worst",
+         "CLK-to-output 50 % delay.", "",
+         "| cell | CDL | foot nodes | NED floating | NED pre | NED shared | Q floating fC | Q pre fC | "
+         "Q shared fC | rise floating / pre / shared ps | vectors |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells():
         d, p, s = (by[(c, v)] for v in VARIANTS)
         q = lambda r: f"{r['q_min']*1e15:.2f}-{r['q_max']*1e15:.2f}"
         ok = "all pass" if all(r["ok"] for r in (d, p, s)) else "FAIL"
-        L.append(f"| {c} | {d['feet']} ({d['floating']}) | {d['ned']*100:.2f} % | {p['ned']*100:.2f} % | "
+        cdl = "floating" if d["floating"] == d["feet"] else "pre" if d["floating"] == 0 else "mixed"
+        L.append(f"| {c} | {cdl} | {d['feet']} | {d['ned']*100:.2f} % | {p['ned']*100:.2f} % | "
                  f"{s['ned']*100:.2f} % | {q(d)} | {q(p)} | {q(s)} | "
                  f"{d['rise']*1e12:.0f} / {p['rise']*1e12:.0f} / {s['rise']*1e12:.0f} | {ok} |")
     L += ["", "Reading: a floating foot is charged from the dynamic node whenever its branch input is",

@@ -1,6 +1,9 @@
 // skedl_dr__maj3_1: dual-rail precharged MAJ3 (self-dual). Schematic: cdl/skedl_dr__maj3_1.cdl.
 //
-// STATE (2026-12-16, cells/pending: not registered): 29 sites. DRC 0 in every context (row,
+// CIRCUIT CHANGED, LAYOUT NOT REDRAWN: cdl/skedl_dr__maj3_1.cdl now has one precharged foot per
+// rail (FOOT_T/FOOT_F, 2 nfet fingers 0.52 + pfet 0.42); this layout still draws six floating feet
+// and does not match it (cells/pending/README.md has the plan). State of this drawing:
+// (2026-12-16, cells/pending: not registered): 29 sites. DRC 0 in every context (row,
 // row_MX, self_MY), abut 0, LVS "match uniquely", X_T/X_F and D_T/D_F wiring capacitance equal
 // (exact mirror), input pins router-accessible (below). After extraction: 65/65 vectors,
 // ff glitch spec met, but NED 11.45 % at tt (spec 10 %; the CDL itself gives 7.5 % without
@@ -11,7 +14,7 @@
 // firing rail), 000/111 discharge 3. Schematic sensitivity at tt: +0.5 fF on every FOOT ->
 // 11.6 %, +0.4 fF on every CT -> 9.4 %, +0.8 fF -> 11.1 %. Feet here are already at minimum
 // diffusion (F2 120 nm over); shortening the CT diffusions further cost more on D1/feet than
-// it saved (tried: 11.7 %). Needs a circuit change before it can join the library.
+// it saved (tried: 11.7 %). Hence the circuit change above.
 //
 // Right half = f rail (D_F, X_F, CF1..3, FOOT_4..6), left half = its exact mirror (t rail).
 // The rails share only CLK and the supplies, so the mirror is exact (no crossings).

@@ -16,7 +16,7 @@ def committed(cell, kind):
     return rows[0]
 
 
-@pytest.mark.parametrize("cell,kind", [("skedl_dr__a21o_1", "drawn"), ("skedl_dr__maj3_1", "pre")])
+@pytest.mark.parametrize("cell,kind", [("skedl_dr__a21o_1", "floating"), ("skedl_dr__maj3_1", "pre")])
 def test_point_reproduces(cell, kind):
     row, got = committed(cell, kind), S.run(cell, kind)
     assert got["ok"]
@@ -24,19 +24,21 @@ def test_point_reproduces(cell, kind):
     assert got["q_max"] * 1e15 == pytest.approx(float(row["q_max_fC"]), rel=2e-3)
 
 
-def test_precharged_foot_lowers_ned_for_every_cell_with_floating_feet():
-    rows = [r for r in csv.DictReader(open(CSV)) if r["variant"] == "drawn" and int(r["floating_feet"])]
-    assert rows
+def test_precharged_foot_lowers_ned_for_every_cell():
+    rows = [r for r in csv.DictReader(open(CSV)) if r["variant"] == "floating"]
+    assert len(rows) >= 5
     for r in rows:
         assert float(committed(r["cell"], "pre")["ned_pct"]) < float(r["ned_pct"]), r["cell"]
 
 
 def test_variants_rewrite_only_the_feet():
-    text = open(os.path.join(ROOT, "cdl", "skedl_dr__maj3_1.cdl")).read()
+    text = open(os.path.join(ROOT, "cdl", "skedl_dr__a21o_1.cdl")).read()   # 4 floating feet
+    assert len(S.floating_feet(text)) == 4
     pre, shared = S.variant(text, "pre"), S.variant(text, "shared")
-    assert pre.count("pfet_01v8 ") == text.count("pfet_01v8 ") + 6      # one per foot
+    assert pre.count("pfet_01v8 ") == text.count("pfet_01v8 ") + 4      # one per foot
     assert shared.count(" CLK VGND ") == 1 and shared.count("FOOT CLK VPWR") == 1
-    assert S.floating_feet(pre) == [] and S.variant(pre, "pre") == pre   # nothing left to add
+    assert S.floating_feet(pre) == [] and S.variant(pre, "pre") == pre   # idempotent
+    assert S.variant(pre, "floating") == text
     assert S.variant(pre, "shared").count("FOOT CLK VPWR") == 1
     with pytest.raises(ValueError):
         S.variant(".subckt x A\n.ends\n", "pre")

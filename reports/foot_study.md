@@ -1,22 +1,23 @@
 # Precharged CLK foot: supply charge per cycle at schematic level
 
-Regenerate: `make foot-study` (char/foot_study.py; 21 runs, 17 s).
+Regenerate: `make foot-study` (char/foot_study.py; 21 runs, 8 s).
 
 tt_025C_1v80, the proofs' protocol on the hand-written CDL (no layout, no wiring): every
 ordered pair of codes with a precharge between, 5 fF per output rail; charge = VPWR+VPB
-per cycle; NED = (max - min) / max. Variants rewrite only the CLK feet: `drawn` as in
-cdl/, `pre` a pfet_01v8 W 0.42 on each floating foot, `shared` one W 1.04 foot for the
-whole cell, precharged. Rise = worst CLK-to-output 50 % delay.
+per cycle; NED = (max - min) / max. Variants rewrite only the CLK feet: `floating` with no
+foot precharge, `pre` one pfet_01v8 W 0.42 per foot node, `shared` one W 1.04 foot for
+the whole cell, precharged. Column CDL: which of them cdl/ is. Rise = worst
+CLK-to-output 50 % delay.
 
-| cell | feet (floating) | NED drawn | NED pre | NED shared | Q drawn fC | Q pre fC | Q shared fC | rise drawn / pre / shared ps | vectors |
-|---|---|---|---|---|---|---|---|---|---|
-| skedl_dr__a21o_1 | 4 (4) | 11.29 % | 6.77 % | 7.18 % | 19.52-22.00 | 24.22-25.98 | 22.23-23.95 | 152 / 157 / 144 | all pass |
-| skedl_dr__and2_1 | 3 (3) | 8.15 % | 5.83 % | 5.98 % | 18.82-20.49 | 21.75-23.10 | 20.57-21.88 | 150 / 156 / 141 | all pass |
-| skedl_dr__fa_1 | 8 (8) | 4.76 % | 1.81 % | 1.75 % | 50.63-53.16 | 57.57-58.63 | 52.42-53.35 | 203 / 206 / 209 | all pass |
-| skedl_dr__maj3_1 | 6 (6) | 7.48 % | 3.21 % | 2.85 % | 26.78-28.95 | 31.99-33.05 | 28.52-29.36 | 177 / 179 / 167 | all pass |
-| skedl_dr__o21a_1 | 4 (4) | 11.28 % | 7.43 % | 7.88 % | 19.52-22.00 | 24.22-26.16 | 22.23-24.13 | 152 / 157 / 144 | all pass |
-| skedl_dr__or2_1 | 3 (3) | 8.85 % | 5.83 % | 5.98 % | 18.82-20.65 | 21.75-23.10 | 20.57-21.88 | 150 / 156 / 141 | all pass |
-| skedl_dr__xor2_1 | 2 (2) | 1.68 % | 0.00 % | 0.00 % | 21.11-21.47 | 22.84-22.84 | 22.42-22.42 | 158 / 161 / 144 | all pass |
+| cell | CDL | foot nodes | NED floating | NED pre | NED shared | Q floating fC | Q pre fC | Q shared fC | rise floating / pre / shared ps | vectors |
+|---|---|---|---|---|---|---|---|---|---|---|
+| skedl_dr__a21o_1 | floating | 4 | 11.29 % | 6.77 % | 7.18 % | 19.52-22.00 | 24.22-25.98 | 22.23-23.95 | 152 / 157 / 144 | all pass |
+| skedl_dr__and2_1 | floating | 3 | 8.15 % | 5.83 % | 5.98 % | 18.82-20.49 | 21.75-23.10 | 20.57-21.88 | 150 / 156 / 141 | all pass |
+| skedl_dr__fa_1 | pre | 8 | 4.73 % | 1.81 % | 1.75 % | 50.92-53.45 | 57.86-58.93 | 52.71-53.65 | 206 / 209 / 211 | all pass |
+| skedl_dr__maj3_1 | pre | 2 | 12.69 % | 2.85 % | 2.85 % | 26.33-30.16 | 29.89-30.77 | 28.52-29.36 | 164 / 166 / 167 | all pass |
+| skedl_dr__o21a_1 | floating | 4 | 11.28 % | 7.43 % | 7.88 % | 19.52-22.00 | 24.22-26.16 | 22.23-24.13 | 152 / 157 / 144 | all pass |
+| skedl_dr__or2_1 | floating | 3 | 8.85 % | 5.83 % | 5.98 % | 18.82-20.65 | 21.75-23.10 | 20.57-21.88 | 150 / 156 / 141 | all pass |
+| skedl_dr__xor2_1 | floating | 2 | 1.68 % | 0.00 % | 0.00 % | 21.11-21.47 | 22.84-22.84 | 22.42-22.42 | 158 / 161 / 144 | all pass |
 
 Reading: a floating foot is charged from the dynamic node whenever its branch input is
 high while CLK is low, and keeps that charge into the next code; a precharged foot is
