@@ -10,6 +10,7 @@
 // dummy nfet (gate VGND) supplies D_T's second edge. Wires of D and X are identical per rail.
 // The same layout with every rail renamed t <-> f is the OR2 (De Morgan), see or2_1.
 #include "and2.hpp"
+#include "skedl/error.hpp"
 #include "skedl/place.hpp"
 
 namespace skedl::cells {
@@ -31,23 +32,42 @@ constexpr Coord kVgnd4 = 2385, kXc = 2945;        // region-4 VGND contact, outp
 constexpr Coord kKeeper0 = 1395, kKeeper1 = 1755;  // keeper stack gate centres (half coords)
 constexpr Coord kKeeperPad = 1570, kPD = 720, kPV = 2250;  // keeper pad; pmos D and VPWR contacts
 
-void build_and2_layout(Library& lib, const std::string& name, const Faults& f, bool dual) {
+// Drive 2: second inverter finger c6 at kC6 = kC5 + 430 (gate 150 + 2 x licon.11 55 + licon
+// 170, so kXc is now the shared middle contact); its rail contact kEnd6 = kC6 + 215, diffusion
+// end kEnd6 + 85 + licon.5a 40 = 3500, 180 from the half's edge at 8 sites (diff/tap.3 270
+// between abutted cells needs 135). c6's poly joins c5's in pad row B (bar over the X li1).
+constexpr Coord kC6 = kC5 + 430, kEnd6 = kC6 + 215;
+
+void build_and2_layout(Library& lib, const std::string& name, const Faults& f, bool dual, int drive) {
+  if (drive != 1 && drive != 2) throw GeometryError("and2 layout: drive must be 1 or 2");
+  const bool d2 = drive == 2;
   Cell& c = lib.new_cell(name);
   // Pin and net names: the left half carries the t rail of the AND2 (the f rail of the OR2).
   auto n = [dual](std::string s) {
     if (dual && s.size() > 2 && s[s.size() - 2] == '_') s.back() = s.back() == 'T' ? 'F' : 'T';
     return s;
   };
-  const Coord W = 14 * kSite, axis = W / 2;
+  const Coord W = (d2 ? 16 : 14) * kSite, axis = W / 2;
   // nmos: region 1 (the CLK foot's inner node) is left uncontacted, as a series-stack node.
-  const Row nrow{{{1, 520}, {0, 520, 150, false, kC2}, {0, 520, 150, false, kC3}, {0, 520, 150, false, kC4},
-                  {0, 420, 150, false, kC5}},
-                 {0, kNoLicon, kDF, kDT, kVgnd4}, kXc, {}};
+  Row nrow{{{1, 520}, {0, 520, 150, false, kC2}, {0, 520, 150, false, kC3}, {0, 520, 150, false, kC4},
+            {0, 420, 150, false, kC5}},
+           {0, kNoLicon, kDF, kDT, kVgnd4}, kXc, {}};
   // pmos: precharge (c1), keeper = two pfet_01v8_hvt in series (issue 5: reports/keeper.md)
   // 360 nm apart (poly.2 between the fingers), their inner node uncontacted; inverter (c5).
-  const Row prow{{{1, 520}, {0, 420, 150, true, kKeeper0}, {0, 420, 150, true, kKeeper1},
-                  {0, 520, 150, false, kC5}},
-                 {0, kPD, kNoLicon, kPV}, kXc, {}};
+  Row prow{{{1, 520}, {0, 420, 150, true, kKeeper0}, {0, 420, 150, true, kKeeper1},
+            {0, 520, 150, false, kC5}},
+           {0, kPD, kNoLicon, kPV}, kXc, {}};
+  std::vector<int> nrail{0, 4}, prail{0, 3};
+  if (d2) {  // second inverter finger: X in the middle (shared), rails at the outer end
+    nrow.gates.push_back({0, 420, 150, false, kC6});
+    nrow.contact_x.push_back(kXc);
+    nrow.end_contact_x = kEnd6;
+    prow.gates.push_back({0, 520, 150, false, kC6});
+    prow.contact_x.push_back(kXc);
+    prow.end_contact_x = kEnd6;
+    nrail.push_back(6);
+    prail.push_back(5);
+  }
   const std::vector<Column> cols = {{1, kRowA}};  // c1 (CLK) on the placer grid
 
   Row prow_t = prow;
@@ -61,8 +81,8 @@ void build_and2_layout(Library& lib, const std::string& name, const Faults& f, b
     h.li(x - 85, p.y0, x + 85, p.y1);
   };
   for (Half* h : {&right, &left}) {
-    h->nmos_row(nrow, {0, 4});
-    h->pmos_row(h == &left ? prow_t : prow, {0, 3});
+    h->nmos_row(nrow, nrail);
+    h->pmos_row(h == &left ? prow_t : prow, prail);
     h->columns(nrow, prow, cols);
     // Input gates c2, c3 and the foot/dummy c4: poly from the nmos row into a row-A pad.
     for (auto [g, x] : {std::pair{kC2, kPadC2}, {kC3, kPadC3}, {kC4, kPadC4}}) {
@@ -72,7 +92,8 @@ void build_and2_layout(Library& lib, const std::string& name, const Faults& f, b
     }
     // Inverter c5: one poly from nmos to pmos, its pad in row B left of the gate.
     h->rect("poly", kC5 - 75, 235 + 420, kC5 + 75, 2485 - 520);
-    h->rect("poly", kPadC5 - 135, pb.y0, kC5 + 75, pb.y1);
+    h->rect("poly", kPadC5 - 135, pb.y0, (d2 ? kC6 : kC5) + 75, pb.y1);
+    if (d2) h->rect("poly", kC6 - 75, 235 + 420, kC6 + 75, 2485 - 520);  // c6: nmos to pmos
     h->rect("licon1", kPadC5 - 85, pb.y0 + 80, kPadC5 + 85, pb.y1 - 80);
     // Its li1 encloses the licon in x (li.5), not in y: li.3 above the c4 pad's rise to TA,
     // li.3 to the X stripe.

@@ -16,7 +16,8 @@
 // contact there) that is the pmos D contact, met1 TB to the inverter pad; X by a full-height
 // li1 stripe at the outer end and met1 Tp to the keeper stack's shared pad (row B). Shared: CLK on met1 TA across the
 // axis (landing on the CLK pads raised to TA), AN to INV2 on met1 TB, AP to DM by li1 row A.
-#include "cells.hpp"
+#include "s2dr.hpp"
+#include "skedl/error.hpp"
 #include "skedl/place.hpp"
 #include "skedl/strip.hpp"
 
@@ -49,9 +50,18 @@ constexpr Coord kStart = 1290, kColR = 1680, kPD = 2080, kColQ = 2420, kRailC = 
 constexpr Coord kClkPin = 2990;  // CLK pin column (li1 grid)
 constexpr Coord kK0 = 1505, kK1 = 1865, kKPad = (kK0 + kK1) / 2;  // keeper fingers, shared pad
 
-void build(Library& lib, const Faults&) {
-  Cell& c = lib.new_cell("skedl_dr__s2dr_1");
-  const Coord W = 16 * kSite, axis = W / 2;
+// Drive 2 (s2dr_2): the output inverter's second finger at kColP2 = kX + 215 (licon.11 55 +
+// 85 + 75: kX becomes the shared middle contact), its rail contact at kEnd2 = kColP2 + 215,
+// diffusion end kEnd2 + 85 + licon.5a 40 = 3920, 220 from the half's edge at 9 sites
+// (diff/tap.3 270 between abutted cells needs 135).
+constexpr Coord kColP2 = kX + 215, kEnd2 = kColP2 + 215;
+}  // namespace
+
+void build_s2dr_layout(Library& lib, const std::string& name, int drive) {
+  if (drive != 1 && drive != 2) throw GeometryError("s2dr layout: drive must be 1 or 2");
+  const bool d2 = drive == 2;
+  Cell& c = lib.new_cell(name);
+  const Coord W = (d2 ? 18 : 16) * kSite, axis = W / 2;
   Half right(c, axis, +1), left(c, axis, -1);
 
   // Centre strip, drawn once (right half coordinates, negative = t side).
@@ -76,9 +86,21 @@ void build(Library& lib, const Faults&) {
 
   const Gate nA{0, kWNA}, nF{0, kWNF}, nI{0, kWNI}, pK{0, kWPK, kLPK, true}, pP{0, kWPP}, pI{0, kWPI};
   for (Half* h : {&right, &left}) {
-    strip(*h, {{nA, nF, nI}, {kStart, kNoContact, kRailC, kX}, {kColR, kColQ, kColP}}, true, {2});
-    strip(*h, {{pK, pK, pP, pI}, {kStart, kNoContact, kPD, kRailC, kX}, {kK0, kK1, kColQ, kColP}},
-          false, {0, 3});
+    if (!d2) {
+      strip(*h, {{nA, nF, nI}, {kStart, kNoContact, kRailC, kX}, {kColR, kColQ, kColP}}, true, {2});
+      strip(*h, {{pK, pK, pP, pI}, {kStart, kNoContact, kPD, kRailC, kX}, {kK0, kK1, kColQ, kColP}},
+            false, {0, 3});
+    } else {  // second inverter finger: X shared in the middle, rails at the outer end
+      strip(*h, {{nA, nF, nI, nI}, {kStart, kNoContact, kRailC, kX, kEnd2}, {kColR, kColQ, kColP, kColP2}},
+            true, {2, 4});
+      strip(*h, {{pK, pK, pP, pI, pI}, {kStart, kNoContact, kPD, kRailC, kX, kEnd2},
+                 {kK0, kK1, kColQ, kColP, kColP2}},
+            false, {0, 3, 5});
+      // Its poly: nmos to pmos, joined to the inverter pad's poly in pad row B (under the X li1).
+      const Rect pb = pad_li_at(kColP, kRowB);
+      h->rect("poly", kColP2 - 75, kNBottom + kWNI, kColP2 + 75, kPTop - kWPI);
+      h->rect("poly", kColP, pb.y0, kColP2 + 75, pb.y1);
+    }
     pad_column(*h, kColR, &nA, nullptr, kRowA);
     // Keeper stack: one poly pad in row B under both fingers (licon.8 around its licon), the
     // fingers rise from it to the pmos row (poly.2 between them).
@@ -132,6 +154,8 @@ void build(Library& lib, const Faults&) {
   c.add_pin({"VPWR", layer("met1"), {0, 2480, W, 2960}, PinDir::InOut, PinUse::Power, true});
 }
 
-const Register reg({"skedl_dr__s2dr_1", build, {}});
+namespace {
+const Register reg({"skedl_dr__s2dr_1",
+                    [](Library& lib, const Faults&) { build_s2dr_layout(lib, "skedl_dr__s2dr_1", 1); }, {}});
 }  // namespace
 }  // namespace skedl::cells

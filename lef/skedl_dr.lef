@@ -139,6 +139,148 @@ MACRO skedl_dr__and2_1
       RECT 4.645 2.110 6.310 2.340 ;
   END
 END skedl_dr__and2_1
+MACRO skedl_dr__and2_2
+  CLASS CORE ;
+  FOREIGN skedl_dr__and2_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.360 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.315 0.780 4.655 1.200 ;
+    END
+  END A_F
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 0.780 2.155 1.200 ;
+    END
+  END A_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.205 0.780 5.375 1.200 ;
+    END
+  END B_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.705 0.780 3.045 1.200 ;
+    END
+  END B_T
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.390000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.355 0.780 4.005 1.200 ;
+        RECT 3.595 1.200 3.765 1.390 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.360 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 7.550 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 7.360 2.960 ;
+    END
+  END VPWR
+  PIN X_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.263200 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.540 0.280 6.710 2.440 ;
+    END
+  END X_F
+  PIN X_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.263200 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.650 0.280 0.820 2.440 ;
+    END
+  END X_T
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 7.360 0.085 ;
+      RECT 0.000 2.635 7.360 2.805 ;
+      RECT 0.220 0.085 0.390 0.610 ;
+      RECT 0.220 2.110 0.390 2.635 ;
+      RECT 0.995 1.560 1.325 1.730 ;
+      RECT 1.210 0.085 1.380 0.870 ;
+      RECT 1.210 0.870 1.455 1.040 ;
+      RECT 1.285 1.040 1.455 1.200 ;
+      RECT 1.345 2.110 1.515 2.635 ;
+      RECT 1.645 0.280 1.815 1.730 ;
+      RECT 2.025 1.480 2.195 2.340 ;
+      RECT 2.365 0.280 2.535 0.610 ;
+      RECT 2.875 1.480 3.045 2.440 ;
+      RECT 3.595 0.085 3.765 0.610 ;
+      RECT 3.595 2.110 3.765 2.635 ;
+      RECT 4.315 1.480 4.485 2.440 ;
+      RECT 4.825 0.280 4.995 1.730 ;
+      RECT 5.165 1.480 5.335 2.340 ;
+      RECT 5.545 0.280 5.715 0.610 ;
+      RECT 5.845 2.110 6.015 2.635 ;
+      RECT 5.905 0.870 6.075 1.390 ;
+      RECT 5.980 0.085 6.150 0.700 ;
+      RECT 6.035 1.560 6.365 1.730 ;
+      RECT 6.970 0.085 7.140 0.610 ;
+      RECT 6.970 2.110 7.140 2.635 ;
+    LAYER met1 ;
+      RECT 0.590 2.110 2.255 2.340 ;
+      RECT 1.015 1.530 3.105 1.760 ;
+      RECT 1.225 1.160 6.135 1.390 ;
+      RECT 4.255 1.530 6.345 1.760 ;
+      RECT 5.105 2.110 6.770 2.340 ;
+  END
+END skedl_dr__and2_2
 MACRO skedl_dr__clkbuf_1
   CLASS CORE ;
   FOREIGN skedl_dr__clkbuf_1 ;
@@ -215,6 +357,82 @@ MACRO skedl_dr__clkbuf_1
       RECT 1.900 0.610 2.130 2.110 ;
   END
 END skedl_dr__clkbuf_1
+MACRO skedl_dr__clkbuf_2
+  CLASS CORE ;
+  FOREIGN skedl_dr__clkbuf_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.220 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.141000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.780 0.805 1.200 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 3.410 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 3.220 2.960 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.436800 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 0.280 1.695 2.440 ;
+    END
+  END X
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 3.220 0.085 ;
+      RECT 0.000 2.635 3.220 2.805 ;
+      RECT 0.295 0.280 0.465 2.440 ;
+      RECT 0.875 0.085 1.045 0.610 ;
+      RECT 0.875 2.110 1.045 2.635 ;
+      RECT 1.955 0.085 2.125 0.610 ;
+      RECT 1.955 1.480 2.125 1.810 ;
+      RECT 1.955 2.110 2.125 2.635 ;
+      RECT 2.385 2.110 2.555 2.440 ;
+      RECT 2.815 2.110 2.985 2.635 ;
+    LAYER met1 ;
+      RECT 0.235 1.530 2.185 1.760 ;
+      RECT 1.465 2.110 2.615 2.340 ;
+  END
+END skedl_dr__clkbuf_2
 MACRO skedl_dr__cnor_1
   CLASS CORE ;
   FOREIGN skedl_dr__cnor_1 ;
@@ -297,6 +515,105 @@ MACRO skedl_dr__cnor_1
       RECT 1.295 0.610 1.585 2.340 ;
   END
 END skedl_dr__cnor_1
+MACRO skedl_dr__cnor_2
+  CLASS CORE ;
+  FOREIGN skedl_dr__cnor_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.140 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.438000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.365 0.400 3.725 0.620 ;
+        RECT 3.555 0.620 3.725 1.200 ;
+    END
+  END A_F
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.438000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.400 0.315 1.480 ;
+        RECT 0.145 1.480 0.600 1.810 ;
+    END
+  END A_T
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 4.330 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 4.140 2.960 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.631400 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.400 1.245 0.620 ;
+        RECT 1.075 0.280 1.245 0.400 ;
+        RECT 1.075 0.620 1.245 2.440 ;
+    END
+  END Y
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 4.140 0.085 ;
+      RECT 0.000 2.635 4.140 2.805 ;
+      RECT 0.215 2.110 0.385 2.635 ;
+      RECT 0.645 2.110 0.815 2.440 ;
+      RECT 0.735 0.870 0.905 1.200 ;
+      RECT 1.505 0.085 1.675 0.610 ;
+      RECT 1.505 2.110 1.675 2.440 ;
+      RECT 1.720 1.480 1.890 1.810 ;
+      RECT 1.935 0.280 2.105 0.610 ;
+      RECT 1.935 2.110 2.105 2.635 ;
+      RECT 2.150 0.870 2.320 1.200 ;
+      RECT 2.365 0.085 2.535 0.610 ;
+      RECT 2.365 2.110 2.535 2.440 ;
+      RECT 2.795 0.280 2.965 2.440 ;
+      RECT 3.135 1.480 3.305 1.810 ;
+      RECT 3.280 2.110 3.450 2.440 ;
+      RECT 3.770 2.110 3.940 2.635 ;
+    LAYER met1 ;
+      RECT 0.370 1.530 3.365 1.760 ;
+      RECT 0.585 2.110 1.735 2.340 ;
+      RECT 0.675 0.920 3.785 1.150 ;
+      RECT 1.015 0.380 3.025 0.610 ;
+      RECT 2.305 2.110 3.510 2.340 ;
+  END
+END skedl_dr__cnor_2
 MACRO skedl_dr__or2_1
   CLASS CORE ;
   FOREIGN skedl_dr__or2_1 ;
@@ -435,6 +752,148 @@ MACRO skedl_dr__or2_1
       RECT 4.645 2.110 6.310 2.340 ;
   END
 END skedl_dr__or2_1
+MACRO skedl_dr__or2_2
+  CLASS CORE ;
+  FOREIGN skedl_dr__or2_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.360 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 0.780 2.155 1.200 ;
+    END
+  END A_F
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.315 0.780 4.655 1.200 ;
+    END
+  END A_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.705 0.780 3.045 1.200 ;
+    END
+  END B_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.205 0.780 5.375 1.200 ;
+    END
+  END B_T
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.390000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.355 0.780 4.005 1.200 ;
+        RECT 3.595 1.200 3.765 1.390 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.360 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 7.550 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 7.360 2.960 ;
+    END
+  END VPWR
+  PIN X_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.263200 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.650 0.280 0.820 2.440 ;
+    END
+  END X_F
+  PIN X_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.263200 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.540 0.280 6.710 2.440 ;
+    END
+  END X_T
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 7.360 0.085 ;
+      RECT 0.000 2.635 7.360 2.805 ;
+      RECT 0.220 0.085 0.390 0.610 ;
+      RECT 0.220 2.110 0.390 2.635 ;
+      RECT 0.995 1.560 1.325 1.730 ;
+      RECT 1.210 0.085 1.380 0.870 ;
+      RECT 1.210 0.870 1.455 1.040 ;
+      RECT 1.285 1.040 1.455 1.200 ;
+      RECT 1.345 2.110 1.515 2.635 ;
+      RECT 1.645 0.280 1.815 1.730 ;
+      RECT 2.025 1.480 2.195 2.340 ;
+      RECT 2.365 0.280 2.535 0.610 ;
+      RECT 2.875 1.480 3.045 2.440 ;
+      RECT 3.595 0.085 3.765 0.610 ;
+      RECT 3.595 2.110 3.765 2.635 ;
+      RECT 4.315 1.480 4.485 2.440 ;
+      RECT 4.825 0.280 4.995 1.730 ;
+      RECT 5.165 1.480 5.335 2.340 ;
+      RECT 5.545 0.280 5.715 0.610 ;
+      RECT 5.845 2.110 6.015 2.635 ;
+      RECT 5.905 0.870 6.075 1.390 ;
+      RECT 5.980 0.085 6.150 0.700 ;
+      RECT 6.035 1.560 6.365 1.730 ;
+      RECT 6.970 0.085 7.140 0.610 ;
+      RECT 6.970 2.110 7.140 2.635 ;
+    LAYER met1 ;
+      RECT 0.590 2.110 2.255 2.340 ;
+      RECT 1.015 1.530 3.105 1.760 ;
+      RECT 1.225 1.160 6.135 1.390 ;
+      RECT 4.255 1.530 6.345 1.760 ;
+      RECT 5.105 2.110 6.770 2.340 ;
+  END
+END skedl_dr__or2_2
 MACRO skedl_dr__s2dr_1
   CLASS CORE ;
   FOREIGN skedl_dr__s2dr_1 ;
@@ -562,6 +1021,137 @@ MACRO skedl_dr__s2dr_1
       RECT 5.615 1.530 6.720 1.760 ;
   END
 END skedl_dr__s2dr_1
+MACRO skedl_dr__s2dr_2
+  CLASS CORE ;
+  FOREIGN skedl_dr__s2dr_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.280 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.141000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.285 1.480 4.655 1.810 ;
+        RECT 4.485 0.780 4.655 1.480 ;
+    END
+  END A
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.312000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.475 0.870 7.215 1.200 ;
+        RECT 6.475 1.200 6.645 1.390 ;
+        RECT 7.045 0.765 7.215 0.870 ;
+        RECT 7.045 1.200 7.215 1.275 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 8.280 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 8.470 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 8.280 2.960 ;
+    END
+  END VPWR
+  PIN X_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.502900 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.420 0.280 7.590 2.440 ;
+    END
+  END X_F
+  PIN X_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.502900 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.690 0.280 0.860 2.440 ;
+    END
+  END X_T
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 8.280 0.085 ;
+      RECT 0.000 2.635 8.280 2.805 ;
+      RECT 0.260 0.085 0.430 0.610 ;
+      RECT 0.260 2.110 0.430 2.635 ;
+      RECT 1.065 0.765 1.235 0.870 ;
+      RECT 1.065 0.870 1.805 1.200 ;
+      RECT 1.065 1.200 1.235 1.275 ;
+      RECT 1.160 1.480 1.330 1.810 ;
+      RECT 1.405 0.085 1.575 0.610 ;
+      RECT 1.405 2.110 1.575 2.635 ;
+      RECT 1.635 1.200 1.805 1.390 ;
+      RECT 1.975 0.330 2.145 2.440 ;
+      RECT 2.370 1.480 2.540 2.340 ;
+      RECT 2.375 0.870 4.225 1.200 ;
+      RECT 2.765 0.280 2.935 0.610 ;
+      RECT 2.765 2.110 2.935 2.635 ;
+      RECT 3.285 0.280 3.455 0.870 ;
+      RECT 3.285 1.200 3.455 2.440 ;
+      RECT 3.625 1.480 3.795 1.810 ;
+      RECT 3.840 0.085 4.010 0.610 ;
+      RECT 3.840 2.110 4.010 2.635 ;
+      RECT 4.270 0.085 4.440 0.610 ;
+      RECT 4.270 2.110 4.440 2.635 ;
+      RECT 4.825 0.280 4.995 0.870 ;
+      RECT 4.825 0.870 5.905 1.200 ;
+      RECT 4.825 1.200 4.995 2.440 ;
+      RECT 5.345 0.280 5.515 0.610 ;
+      RECT 5.345 2.110 5.515 2.635 ;
+      RECT 5.740 1.480 5.910 2.340 ;
+      RECT 6.135 0.330 6.305 2.440 ;
+      RECT 6.705 0.085 6.875 0.610 ;
+      RECT 6.705 2.110 6.875 2.635 ;
+      RECT 6.950 1.480 7.120 1.810 ;
+      RECT 7.850 0.085 8.020 0.610 ;
+      RECT 7.850 2.110 8.020 2.635 ;
+    LAYER met1 ;
+      RECT 0.630 2.110 2.600 2.340 ;
+      RECT 1.100 1.530 2.205 1.760 ;
+      RECT 1.575 1.160 6.705 1.390 ;
+      RECT 1.915 0.380 2.995 0.610 ;
+      RECT 3.565 1.530 5.055 1.760 ;
+      RECT 5.285 0.380 6.365 0.610 ;
+      RECT 5.680 2.110 7.650 2.340 ;
+      RECT 6.075 1.530 7.180 1.760 ;
+  END
+END skedl_dr__s2dr_2
 MACRO skedl_dr__xor2_1
   CLASS CORE ;
   FOREIGN skedl_dr__xor2_1 ;
