@@ -614,6 +614,134 @@ MACRO skedl_dr__cnor_2
       RECT 2.305 2.110 3.510 2.340 ;
   END
 END skedl_dr__cnor_2
+MACRO skedl_dr__latch_1
+  CLASS CORE ;
+  FOREIGN skedl_dr__latch_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.440 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.312000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.905 1.560 3.535 1.955 ;
+    END
+  END CLK
+  PIN D_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.285 0.870 4.455 1.955 ;
+    END
+  END D_F
+  PIN D_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 0.870 2.155 1.955 ;
+    END
+  END D_T
+  PIN Q_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    ANTENNADIFFAREA 0.249100 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.085 0.280 6.255 0.700 ;
+        RECT 6.085 0.700 6.295 1.900 ;
+        RECT 6.085 1.900 6.255 2.440 ;
+    END
+  END Q_F
+  PIN Q_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    ANTENNADIFFAREA 0.249100 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.700 0.355 1.900 ;
+        RECT 0.185 0.280 0.355 0.700 ;
+        RECT 0.185 1.900 0.355 2.440 ;
+    END
+  END Q_T
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 6.630 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 6.440 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 6.440 0.085 ;
+      RECT 0.000 2.635 6.440 2.805 ;
+      RECT 0.615 0.085 0.785 0.610 ;
+      RECT 0.615 2.110 0.785 2.635 ;
+      RECT 0.735 0.870 1.815 1.040 ;
+      RECT 0.735 1.040 0.905 1.200 ;
+      RECT 1.170 0.280 1.340 0.610 ;
+      RECT 1.205 1.480 1.375 2.340 ;
+      RECT 1.645 0.280 1.815 0.870 ;
+      RECT 1.645 1.040 1.815 2.440 ;
+      RECT 2.285 2.110 2.455 2.635 ;
+      RECT 2.465 0.870 2.635 1.580 ;
+      RECT 2.680 0.280 2.850 0.610 ;
+      RECT 3.135 0.085 3.305 0.610 ;
+      RECT 3.590 0.280 3.760 0.610 ;
+      RECT 3.805 0.870 3.975 1.580 ;
+      RECT 3.985 2.110 4.155 2.635 ;
+      RECT 4.625 0.280 4.795 0.870 ;
+      RECT 4.625 0.870 5.705 1.040 ;
+      RECT 4.625 1.040 4.795 2.440 ;
+      RECT 5.065 1.480 5.235 2.340 ;
+      RECT 5.100 0.280 5.270 0.610 ;
+      RECT 5.535 1.040 5.705 1.200 ;
+      RECT 5.655 0.085 5.825 0.610 ;
+      RECT 5.655 2.110 5.825 2.635 ;
+    LAYER met1 ;
+      RECT 0.125 2.110 1.435 2.340 ;
+      RECT 1.110 0.380 2.910 0.610 ;
+      RECT 1.585 1.010 4.035 1.240 ;
+      RECT 2.405 1.380 4.855 1.610 ;
+      RECT 3.530 0.380 5.330 0.610 ;
+      RECT 5.005 2.110 6.315 2.340 ;
+  END
+END skedl_dr__latch_1
 MACRO skedl_dr__or2_1
   CLASS CORE ;
   FOREIGN skedl_dr__or2_1 ;

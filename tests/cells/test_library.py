@@ -67,12 +67,13 @@ def output_pins(lib, cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_rail_balance(lib, pex, cell):
-    """Output rail pairs within 1 % and dynamic-node pairs (nets labelled D*_T / D*_F) within
+    """Output rail pairs within 1 % and dynamic-node pairs (nets labelled D*_T / D*_F, or Y*_T /
+    Y*_F as in the latch, whose inputs are D_T / D_F and are held to the same 2 %) within
     2 % of extracted wiring capacitance; a dual-rail cell must label its dynamic nodes."""
     c = wiring_caps(pex[cell])
     outs = output_pins(lib, cell)
     pairs = [(t, t[:-2] + "_F") for t in outs if t.endswith("_T") and t[:-2] + "_F" in outs]
-    dyn = [(t, t[:-2] + "_F") for t in c if t.startswith("D") and t.endswith("_T") and t[:-2] + "_F" in c]
+    dyn = [(t, t[:-2] + "_F") for t in c if t.startswith(("D", "Y")) and t.endswith("_T") and t[:-2] + "_F" in c]
     if pairs and "CLK" in c:
         assert dyn, f"{cell}: no labelled dynamic-node pair"
     for t, f in pairs:
