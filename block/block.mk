@@ -25,3 +25,8 @@ BLOCK_FINAL := $(BLOCK_DIR)/work/results/sky130hd/sbox_dr/base/6_final.v
 .PHONY: block-sim
 block-sim: venv
 	$(PY) block/sim_sbox.py $(BLOCK_FINAL)
+
+# reports/block.md, block_pairs.csv, block.png from the finished flow (three corners).
+.PHONY: block-report
+block-report: venv
+	$(PY) block/report_block.py $(BLOCK_DIR)/work
