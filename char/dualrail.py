@@ -3,11 +3,13 @@
 An input pair is valid (`1`: _T=1, `0`: _F=1), null (None: both rails 0, as in precharge) or
 invalid (both rails 1). In evaluate a domino rail fires once its value is decided by the inputs
 present: X_T fires iff the function is 1 for every completion of the null inputs, X_F iff it is
-0 for every completion (the monotone ternary extension the pull-down networks implement).
+0 for every completion (the monotone ternary extension the pull-down networks implement),
+unless the cell declares its rail products (char/functions.py RAIL_PRODUCTS): then a rail
+fires iff one of its products is present in the code.
 """
 import itertools
 
-from .functions import FUNCTIONS, OTHER
+from .functions import FUNCTIONS, OTHER, RAIL_PRODUCTS
 
 CLK = "CLK"
 
@@ -53,6 +55,10 @@ def rail_levels(cell, code):
 
 def fired(cell, code):
     """{output rail: 0/1} in evaluate for a code of 0/1/None per input (see module doc)."""
+    if cell in RAIL_PRODUCTS:
+        v = dict(zip(spec(cell)[0], code))
+        return {r: int(any(all(v[n] == b for n, b in p.items()) for p in prods))
+                for r, prods in RAIL_PRODUCTS[cell].items()}
     _, outs, func = spec(cell)
     free = [k for k, v in enumerate(code) if v is None]
     values = []
@@ -67,6 +73,36 @@ def fired(cell, code):
         res[t] = int(all(v[k] for v in values))
         res[f] = int(not any(v[k] for v in values))
     return res
+
+
+def check_products(cell):
+    """Problems of a cell's declared rail products (empty list: consistent). Every output rail
+    is declared; every product names the cell's inputs only and decides the rail's value for
+    every completion; every valid code fires exactly one rail of each pair, the function's."""
+    if cell not in RAIL_PRODUCTS:
+        return []
+    ins, outs, func = spec(cell)
+    decl = RAIL_PRODUCTS[cell]
+    bad = []
+    if sorted(decl) != sorted(output_rails(cell)):
+        bad.append(f"declared rails {sorted(decl)} != {output_rails(cell)}")
+        return bad
+    for k, name in enumerate(outs):
+        for r, want in zip(rails(name), (1, 0)):
+            for p in decl[r]:
+                if not set(p) <= set(ins) or any(b not in (0, 1) for b in p.values()):
+                    bad.append(f"{r}: product {p} names unknown inputs or values")
+                    continue
+                for c in valid_codes(cell):
+                    if all(c[ins.index(n)] == b for n, b in p.items()) and func(*c)[k] != want:
+                        bad.append(f"{r}: product {p} present in {c} where {name} = {1 - want}")
+    for c in valid_codes(cell):
+        f, v = fired(cell, c), func(*c)
+        for k, name in enumerate(outs):
+            t, fr = rails(name)
+            if (f[t], f[fr]) != (v[k], 1 - v[k]):
+                bad.append(f"code {c}: {t}={f[t]} {fr}={f[fr]}, function {name}={v[k]}")
+    return bad
 
 
 def clock_arcs(cell):

@@ -742,6 +742,179 @@ MACRO skedl_dr__latch_1
       RECT 5.005 2.110 6.315 2.340 ;
   END
 END skedl_dr__latch_1
+MACRO skedl_dr__mux2_1
+  CLASS CORE ;
+  FOREIGN skedl_dr__mux2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 10.580 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A0_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.665 1.785 6.035 1.955 ;
+        RECT 5.865 0.870 6.035 1.785 ;
+    END
+  END A0_F
+  PIN A0_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.545 0.870 4.715 1.785 ;
+        RECT 4.545 1.785 4.915 1.955 ;
+    END
+  END A0_T
+  PIN A1_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.905 0.870 8.075 1.785 ;
+        RECT 7.905 1.785 8.135 1.955 ;
+    END
+  END A1_F
+  PIN A1_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 1.785 2.675 1.955 ;
+        RECT 2.505 0.870 2.675 1.785 ;
+    END
+  END A1_T
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.720000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.205 1.445 5.375 1.815 ;
+    END
+  END CLK
+  PIN S_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.545 0.410 6.715 1.785 ;
+        RECT 6.545 1.785 6.755 1.955 ;
+    END
+  END S_F
+  PIN S_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.045 1.785 7.395 1.955 ;
+        RECT 7.225 0.780 7.395 1.785 ;
+    END
+  END S_T
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 10.580 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 10.770 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 10.580 2.960 ;
+    END
+  END VPWR
+  PIN X_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.249100 ;
+    PORT
+      LAYER li1 ;
+        RECT 10.115 0.280 10.285 0.765 ;
+        RECT 10.115 0.765 10.435 0.935 ;
+        RECT 10.115 0.935 10.285 2.440 ;
+    END
+  END X_F
+  PIN X_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.249100 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.765 0.465 0.935 ;
+        RECT 0.295 0.280 0.465 0.765 ;
+        RECT 0.295 0.935 0.465 2.440 ;
+    END
+  END X_T
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 10.580 0.085 ;
+      RECT 0.000 2.635 10.580 2.805 ;
+      RECT 0.675 0.870 0.845 1.320 ;
+      RECT 0.725 0.085 0.895 0.610 ;
+      RECT 0.805 2.110 0.975 2.635 ;
+      RECT 1.200 1.480 1.370 1.810 ;
+      RECT 1.675 1.150 1.845 2.440 ;
+      RECT 1.870 0.085 2.040 0.610 ;
+      RECT 2.105 2.110 2.275 2.635 ;
+      RECT 2.845 0.280 3.015 2.440 ;
+      RECT 3.185 0.780 3.355 1.785 ;
+      RECT 3.185 1.785 3.535 1.955 ;
+      RECT 3.525 0.280 3.695 1.320 ;
+      RECT 3.825 1.785 4.035 1.955 ;
+      RECT 3.865 0.410 4.035 1.785 ;
+      RECT 4.205 0.280 4.375 2.440 ;
+      RECT 5.205 0.085 5.375 0.610 ;
+      RECT 5.205 2.110 5.375 2.635 ;
+      RECT 6.205 0.280 6.375 2.440 ;
+      RECT 6.885 0.280 7.055 1.320 ;
+      RECT 7.565 0.280 7.735 2.440 ;
+      RECT 8.305 2.110 8.475 2.635 ;
+      RECT 8.540 0.085 8.710 0.610 ;
+      RECT 8.735 1.150 8.905 2.440 ;
+      RECT 9.210 1.480 9.380 1.810 ;
+      RECT 9.605 2.110 9.775 2.635 ;
+      RECT 9.685 0.085 9.855 0.610 ;
+      RECT 9.735 0.870 9.905 1.320 ;
+    LAYER met1 ;
+      RECT 0.235 1.580 1.430 1.810 ;
+      RECT 0.615 1.120 3.755 1.350 ;
+      RECT 3.125 0.750 7.455 0.980 ;
+      RECT 3.805 0.380 6.775 0.610 ;
+      RECT 6.825 1.120 9.965 1.350 ;
+      RECT 9.150 1.580 10.345 1.810 ;
+  END
+END skedl_dr__mux2_1
 MACRO skedl_dr__or2_1
   CLASS CORE ;
   FOREIGN skedl_dr__or2_1 ;

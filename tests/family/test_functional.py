@@ -63,3 +63,18 @@ def test_cdl_conventions(cell):
             assert g in outs, f"{n}: hvt device whose gate is not an output (not a keeper)"
         else:
             assert l_ == 0.15, (n, l_)
+
+
+def test_declared_rail_products():
+    """Cells whose rail networks are declared as products (char/functions.py RAIL_PRODUCTS)
+    fire exactly the function's rail on every valid code; the mux2 (no consensus branch)
+    leaves both rails low with S null even when A0 == A1."""
+    from char import dualrail as D
+    from char.functions import FUNCTIONS, RAIL_PRODUCTS
+    assert "skedl_dr__mux2_1" in RAIL_PRODUCTS and "skedl_dr__mux2_2" in RAIL_PRODUCTS
+    for cell in RAIL_PRODUCTS:
+        assert cell in FUNCTIONS, cell
+        assert not D.check_products(cell), (cell, D.check_products(cell))
+    for a in (0, 1):
+        assert D.fired("skedl_dr__mux2_1", (a, a, None)) == {"X_T": 0, "X_F": 0}
+    assert D.liberty_function("skedl_dr__mux2_1", "X_T") == "CLK&((A0_T&S_F) | (A1_T&S_T))"
