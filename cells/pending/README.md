@@ -54,3 +54,48 @@ registered. Each one waits for a named reason:
     pitch with the input pad at the gate midway (li.3: centres 340 apart); pads whose li must
     reach L3/Lp pass the pmos contact row, so pmos contacts there need li jogs (maj3 style).
   Estimated width 48-52 sites. COUT part should take h_maj3's foot-precharged maj3 redraw.
+  h_fa2 (2026-12-16, 120 min; floorplan of the SUM core, prototype below): the crossing/track budget
+  of the SUM tree, checked on paper against the CDL device mapping and the xchain vertical plan
+  (place/src/xchain.cpp: Ln/L1/L2/L3/Lp mcon y 410/780/1150/1610/2140, row-A pads 870-1200,
+  row-B 1480-1810, nmos stubs 280-610, pmos stubs 2110-2440). Right half = f, left its mirror.
+  * Chain (axis): NX(0) | B_T | NB | B_F | NY | CIN_F | DS_F | CIN_T | NX'  (left: NX | B_F | NA |
+    B_T | NY | CIN_T | DS_T | CIN_F | NX' = XNSB1, XNSB2, XNSC3, XNSC1). This direction puts NB
+    inner and DS outer; the other direction traps DS inside the CIN pair's lines.
+  * All six crossings fit with the 5 lines only if NY crosses in the PMOS axis diffusion: one pmos
+    region across the axis, licons at +-x_NY above the nmos NY contacts, li verticals nmos->pmos
+    at +-x_NY; its two CLK gates are XPP10/XPP10B (VPWR beyond). NX crosses in the nmos axis
+    region and needs no vertical: NX' returns on Ln (-x_NX'..+x_NX', mcons at 0 and +-x_NX' on
+    the nmos stubs). Inputs: B_T line on L1 (left -x_BF .. right x_BT; pads extend down to 780),
+    B_F on Lp (left -x_BT .. right x_BF: li climbs from the row-A pad to 2310 through the pmos
+    level, so pmos contacts keep 340 centre distance from +x_BF and -x_BT, li.3), CIN_T on L2,
+    CIN_F on L3 (climbs stop at 1780, 330 below the pmos stubs: pmos contacts may share their x).
+    CLK: poly bar in row B across the axis, pad on the axis (NX has no li there).
+  * Exits (all transposed; nets not balance-tested): NB on L1 right (free past the B_T end), NA on
+    Lp left (li climb at -x_NB through the uncontacted NY pmos diffusion); B_F continues to COUT
+    on Lp right, B_T on L1 left, CIN_F on L3 right, CIN_T on L2 left.
+  * DS cannot leave on a line: at x_DS (right) Ln = NX', L1 = NB, L2 = CIN_T, L3 = CIN_F, Lp =
+    B_F are all taken, and in general the inner node's exit takes the one B track that is free
+    on its own side only, so any DS track is transposed (DS_T/DS_F balance, 2 %). Plan: DS
+    vertical to a pmos contact right above DS (PPS pfet there). If DS must still travel to its
+    keeper/inverter on lines, make it a transposed pair with equal lengths on each track (li jog
+    at mid-length, as far out as both tracks are free: right L2 past x_CIN_T, left L3 past -x_CIN_T).
+  * Numbers found: two collinear segments on one line need mcon centres >= 430 apart (met1.5 60
+    + mcon/2 85 each side + met1.2 140), so NB's L1 mcon sits >= x_BT + 430 and li.3 from the
+    B_F pad: e.g. B_T gate 340, NB contact 790, B_F gate 1130 (not the uniform 680 pitch). At a
+    uniform 680 pitch (NY 1360, DS 2040, NX' 2720) the pmos row cannot hold NY|CLK|VPWR and
+    VPWR|CLK|DS (VPWR at 1790 is 250 from DS 2040): spread the CIN gates (DS near 2220).
+  * Checked in a prototype, cells/pending/skedl_dr__fa_1.cpp (SUM-core only, 14 sites, pins not
+    drawn; registered only while testing): the chain above at B_T 340 | NB 790 | B_F 1130 | NY
+    1470 | CIN_F 1810 | DS 2150 | CIN_T 2490 | NX' 2830, NY pmos axis region with XPP10/10B, all
+    six crossings and the NA/NB exits. Magic DRC 0 in row, row_MX, self_MY_left/right; Magic
+    extraction gives exactly the 8 tree nfets + 2 NY pfets with the CDL's connectivity (NX 4 devices
+    incl. NX' via Ln, NY 4 nfets + the pmos axis region, NA/NB 2 each, DS_T/DS_F each a CIN_T and a
+    CIN_F device to NX/NY as XNSC1..4, each input net on 2 gates). Still missing: everything else.
+  * Still open (why the cell is not drawn): the SUM keeper and inverter gates need row-B pads, which
+    end the CLK bar, so everything outward (NX' pfet, the A_F island XNSAF/XNF8/XPF8/XPP8, COUT)
+    needs CLK on a line; over the SUM region every line is taken until x_NX' (Ln frees) and
+    x_CIN_T (L2 frees, right). Candidate order per half: [SUM chain + NY pfet + PPS + NX' pfet
+    under the CLK bar] [CLK pad at the bar end, li to Ln, CLK on Ln outward] [SUM keeper/inv]
+    [A_F island] [COUT tree (own CLK bar from Ln)] [COUT out], DS to the keeper/inverter as a
+    transposed L2/L3 pair; inputs to COUT arrive on different tracks left/right, so COUT's pad
+    climbs must reach both tracks' heights (symmetric li, asymmetric mcon) to keep DC exact.
