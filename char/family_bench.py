@@ -125,14 +125,16 @@ def total_width(cell):
 
 
 def netlist(cell, keeper_l=None, inv=None, junctions=True, tag=None, keeper=True, stack_l=None,
-            stack_n=None, fb_l=None, pd2=False):
+            stack_n=None, fb_l=None, pd2=False, no_fight=False):
     """Write the simulation copy of cdl/<cell>.cdl and return its path.
 
     keeper_l: replace l= of every pfet_01v8_hvt keeper (um). stack_l: replace every single
     keeper by a stacked keeper (the gate-from-output hvt device at W 0.42 L 0.15 next to the node,
     an always-on hvt device, gate VGND, W 0.42 L stack_l, next to VPWR). keeper=False removes the
-    keepers. inv: (wn, wp) for the output inverter devices (every finger). Everything else is
-    the CDL as written.
+    keepers. no_fight: every keeper device on a dynamic node gets its drain on a node of its
+    own instead (its gate still loads the output, nothing fights the pull-down): separates the
+    keeper's load from its contention. inv: (wn, wp) for the output inverter devices (every
+    finger). Everything else is the CDL as written.
     """
     text = open(cdl_path(cell)).read()
     invs = set(inverter_devices(cell)) if inv else set()
@@ -168,6 +170,9 @@ def netlist(cell, keeper_l=None, inv=None, junctions=True, tag=None, keeper=True
                         f"{f[0]}S {mid} VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l={stack_l:g}")
             elif keeper_l is not None and "_hvt" in line:
                 line = re.sub(r"\bl=\S+", f"l={keeper_l:g}", line)
+            if no_fight:
+                line = "\n".join(re.sub(r"^(X\S*)\s+(D\S*_[TF]|Y_[TF])\s(.*_hvt)", r"\1 NF_\2 \3", x)
+                                 for x in line.split("\n"))
             if f[0] in invs:
                 w = inv[0] if "nfet" in line else inv[1]
                 line = re.sub(r"\bw=\S+", f"w={w:g}", line)
@@ -180,7 +185,7 @@ def netlist(cell, keeper_l=None, inv=None, junctions=True, tag=None, keeper=True
     tag = tag or "_".join(x for x in (
         f"kl{keeper_l:g}" if keeper_l is not None else "", f"ks{stack_l:g}" if stack_l is not None else "",
         f"kn{stack_n}" if stack_n is not None else "", "pd2" if pd2 else "", f"kf{fb_l:g}" if fb_l is not None else "", f"wn{inv[0]:g}wp{inv[1]:g}" if inv else "",
-        "" if junctions else "nojunc", "" if keeper else "nokeeper") if x) or "cdl"
+        "" if junctions else "nojunc", "" if keeper else "nokeeper", "nofight" if no_fight else "") if x) or "cdl"
     path = os.path.join(BUILD, f"{cell}.{tag}.spice")
     tmp = f"{path}.tmp{os.getpid()}"
     with open(tmp, "w") as fh:

@@ -276,6 +276,10 @@ EXTRA = [  # other topologies, tried on and2_1 only (the names are char.family_b
     ("pull-down nfets doubled (2 fingers), single L 0.15", dict(pd2=True, keeper_l=0.15)),
     ("pull-down nfets doubled (2 fingers), stack 2", dict(pd2=True, stack_n=2)),
     ("pull-down nfets doubled (2 fingers), keeperless", dict(pd2=True, keeper=False)),
+    ("stack 2 without contention (keeper drains off the node: gate load only)",
+     dict(stack_n=2, no_fight=True)),
+    ("stack 4 without contention (keeper drains off the node: gate load only)",
+     dict(stack_n=4, no_fight=True)),
 ]
 
 
@@ -284,7 +288,7 @@ def extra_runs(_=None):
     out = []
     for name, kw in EXTRA:
         d, bad = delays_ss(cell, **kw)
-        nm = {} if kw.get("keeper") is False else \
+        nm = {} if kw.get("keeper") is False or kw.get("no_fight") else \
             {k: v[0] for k, v in noise_margins(cell, **kw).items()}
         out.append((name, d, nm, bad))
     return out
@@ -419,6 +423,13 @@ def write_report(results, glitches, nm_bound, path, secs, extra=(), currents=())
     pd2 = [(name, d) for name, d, nm, bad in extra if "doubled" in name and "keeperless" not in name
            and d]
     L += ["", "Ratios are to the keeperless delay of the drawn cell (single-finger pull-down)."]
+    nf = {name: d for name, d, nm, bad in extra if "without contention" in name and d and not bad}
+    if nf:
+        L += ["The rows 'without contention' keep each keeper's gate load on the output and move its "
+              "drain off the dynamic node: what is left of the delay above keeperless is load, the "
+              "rest of the stack rows' excess is the keeper fighting the pull-down (" + "; ".join(
+                  f"{name.split(' without')[0]}: X_T {d['X_T'] / and2['d0']['X_T']:.2f}, X_F "
+                  f"{d['X_F'] / and2['d0']['X_F']:.2f}" for name, d in nf.items()) + ")."]
     if own:
         L += ["Against their own keeperless delay (doubled pull-down, no keeper) the doubled "
               "pull-down rows are: " + "; ".join(
