@@ -742,6 +742,202 @@ MACRO skedl_dr__latch_1
       RECT 5.005 2.110 6.315 2.340 ;
   END
 END skedl_dr__latch_1
+MACRO skedl_dr__maj3_1
+  CLASS CORE ;
+  FOREIGN skedl_dr__maj3_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 14.260 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 11.625 0.765 11.815 1.205 ;
+        RECT 11.625 1.205 11.795 1.320 ;
+    END
+  END A_F
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 0.765 2.635 1.205 ;
+        RECT 2.465 1.205 2.635 1.320 ;
+    END
+  END A_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 10.725 2.040 11.115 2.300 ;
+        RECT 10.945 0.780 11.115 2.040 ;
+    END
+  END B_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.145 0.780 3.315 2.040 ;
+        RECT 3.145 2.040 3.535 2.300 ;
+    END
+  END B_T
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.972000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.965 1.445 8.135 1.815 ;
+    END
+  END CLK
+  PIN C_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 8.425 0.870 8.595 1.960 ;
+    END
+  END C_F
+  PIN C_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.665 0.870 5.835 1.960 ;
+    END
+  END C_T
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 14.260 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 14.450 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 14.260 2.960 ;
+    END
+  END VPWR
+  PIN X_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.249100 ;
+    PORT
+      LAYER li1 ;
+        RECT 13.485 0.870 13.745 1.200 ;
+        RECT 13.575 0.280 13.745 0.870 ;
+        RECT 13.575 1.200 13.745 2.440 ;
+    END
+  END X_F
+  PIN X_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.249100 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.515 0.280 0.685 0.870 ;
+        RECT 0.515 0.870 0.775 1.200 ;
+        RECT 0.515 1.200 0.685 2.440 ;
+    END
+  END X_T
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 14.260 0.085 ;
+      RECT 0.000 2.635 14.260 2.805 ;
+      RECT 1.025 0.085 1.195 0.610 ;
+      RECT 1.025 2.110 1.195 2.635 ;
+      RECT 1.115 0.870 2.065 1.040 ;
+      RECT 1.115 1.040 1.285 1.200 ;
+      RECT 1.420 1.480 1.590 2.310 ;
+      RECT 1.895 0.280 2.065 0.870 ;
+      RECT 1.895 1.040 2.065 2.440 ;
+      RECT 2.375 2.110 2.545 2.635 ;
+      RECT 2.805 0.280 2.975 2.440 ;
+      RECT 3.385 0.280 3.555 0.610 ;
+      RECT 3.625 0.870 3.795 1.320 ;
+      RECT 3.965 0.280 4.135 2.110 ;
+      RECT 3.965 2.110 4.635 2.440 ;
+      RECT 4.305 0.870 4.475 1.320 ;
+      RECT 4.645 0.280 4.815 1.860 ;
+      RECT 4.895 2.110 5.065 2.635 ;
+      RECT 4.985 0.780 5.155 1.200 ;
+      RECT 5.325 0.280 5.495 2.440 ;
+      RECT 5.925 0.280 6.095 0.610 ;
+      RECT 6.125 1.445 6.295 1.815 ;
+      RECT 6.355 0.085 6.525 0.610 ;
+      RECT 6.355 2.110 6.525 2.635 ;
+      RECT 6.785 0.280 6.955 2.440 ;
+      RECT 7.305 0.280 7.475 2.440 ;
+      RECT 7.735 0.085 7.905 0.610 ;
+      RECT 7.735 2.110 7.905 2.635 ;
+      RECT 8.165 0.280 8.335 0.610 ;
+      RECT 8.765 0.280 8.935 2.440 ;
+      RECT 9.105 0.780 9.275 1.200 ;
+      RECT 9.195 2.110 9.365 2.635 ;
+      RECT 9.445 0.280 9.615 1.860 ;
+      RECT 9.625 2.110 10.295 2.440 ;
+      RECT 9.785 0.870 9.955 1.320 ;
+      RECT 10.125 0.280 10.295 2.110 ;
+      RECT 10.465 0.870 10.635 1.320 ;
+      RECT 10.705 0.280 10.875 0.610 ;
+      RECT 11.285 0.280 11.455 2.440 ;
+      RECT 11.715 2.110 11.885 2.635 ;
+      RECT 12.195 0.280 12.365 0.870 ;
+      RECT 12.195 0.870 13.145 1.040 ;
+      RECT 12.195 1.040 12.365 2.440 ;
+      RECT 12.670 1.480 12.840 2.310 ;
+      RECT 12.975 1.040 13.145 1.200 ;
+      RECT 13.065 0.085 13.235 0.610 ;
+      RECT 13.065 2.110 13.235 2.635 ;
+    LAYER met1 ;
+      RECT 0.455 2.110 1.650 2.340 ;
+      RECT 1.835 1.580 4.875 1.810 ;
+      RECT 2.405 1.120 3.855 1.350 ;
+      RECT 3.085 0.750 5.215 0.980 ;
+      RECT 3.325 0.380 7.015 0.610 ;
+      RECT 4.245 1.120 5.895 1.350 ;
+      RECT 7.245 0.380 10.935 0.610 ;
+      RECT 8.365 1.120 10.015 1.350 ;
+      RECT 9.045 0.750 11.175 0.980 ;
+      RECT 9.385 1.580 12.425 1.810 ;
+      RECT 10.405 1.120 11.855 1.350 ;
+      RECT 12.610 2.110 13.805 2.340 ;
+  END
+END skedl_dr__maj3_1
 MACRO skedl_dr__mux2_1
   CLASS CORE ;
   FOREIGN skedl_dr__mux2_1 ;

@@ -16,6 +16,7 @@ pairs (D*); the specs are 1 % and 2 % (tests/cells/test_library.py).
 | skedl_dr__cnor_1 | 6 | 7.51 | nor2_1 0.50 | nor2_1 0.50 | 6 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | - |
 | skedl_dr__cnor_2 | 9 | 11.26 | nor2_2 0.56 | nor2_1 0.33 | 12 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | - |
 | skedl_dr__latch_1 | 14 | 17.52 | dlxtp_1 0.86 | dlxtp_1+dlxtp_1 1.71 | 18 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | Q 0.19 %; D 0.68 % |
+| skedl_dr__maj3_1 | 31 | 38.79 | maj3_1 0.26 | maj3_1+maj3_1 0.52 | 34 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.00 %; D 0.00 % |
 | skedl_dr__mux2_1 | 23 | 28.78 | mux2_1 0.39 | a22o_1+a22o_1 0.61 | 26 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.00 %; D 0.00 % |
 | skedl_dr__or2_1 | 14 | 17.52 | or2_1 0.36 | or2_1+and2_1 0.71 | 18 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.65 %; D 1.63 % |
 | skedl_dr__or2_2 | 16 | 20.02 | or2_2 0.31 | or2_1+and2_1 0.62 | 22 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.61 %; D 1.38 % |

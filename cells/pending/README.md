@@ -10,21 +10,6 @@ registered. Each one waits for a named reason:
   node N2 and its two feet are charged from D_F whenever B1_F and A1_F/A2_F are on while CLK is
   low (200 ps before evaluate, 100 ps after), and keep that charge into the next cycle. Needs a
   circuit change (issue 5), e.g. precharging N2 as the xor2/mux2 networks do.
-- skedl_dr__maj3_1.cpp: circuit changed, layout NOT yet redrawn (LVS against the new CDL
-  fails until it is). The drawn layout (29 sites, DRC 0, abut 0, X/D 0.00 %, 65/65, glitch met)
-  had six floating CLK feet: NED 11.45 % after extraction. cdl/skedl_dr__maj3_1.cdl and _2 now
-  merge the three feet of each rail into one node FOOT_T / FOOT_F: two nfet fingers 0.52 (gate
-  CLK) and a pfet 0.42 precharge. Schematic (char.proofs.run_cell on the CDL): 65/65 at tt/ss/ff,
-  NED 2.85 % tt, 3.37 % ss, 2.23 % ff; ff glitch spec met. Per-foot precharge (6 pfets) gave
-  3.21 %, one merged finger 0.52 per rail 3.01 % (rise 190 ps vs 162 ps for 2 x 0.52).
-  Layout to do: a linear chain with three bottoms and two CLK fingers needs three FOOT
-  diffusions and two FOOT joins; between any two FOOT regions lies a CT li vertical, so one join
-  is met1. Plan: share one diffusion between two bottoms (... C | FOOT | A ..., which removes a
-  CLK/VGND/CLK group, ~770 nm per half; the second CLK finger goes back as a short FOOT | CLK |
-  VGND chain in that room), FOOT on met1 L3 (free today), its pfet beside a CLK poly column in
-  the empty pmos row (CT1's PP1 at 240/455 must then move). L3 then blocks the A/C landings at y 1.87: move them to
-  y 2.21 (only Lp must be absent there), and move B's landing off (460, 0.85), which the FOOT
-  vertical next to the axis takes. Keep the pin-access rule of the header.
 - skedl_dr__fa_1 (no layout yet; h_fa session 2026-12-16 ran out of time after the circuit
   and floorplan work below). Circuit settled at schematic level (cdl/skedl_dr__fa_1.cdl,
   _2.cdl updated consistently): every CLK foot precharged (XPF1..8, pfet W 0.42) and NX, NY
@@ -53,7 +38,9 @@ registered. Each one waits for a named reason:
   * Contacted regions whose node needs a full li vertical (NX, DS, NY, NB, NB'', FOOT) at 680
     pitch with the input pad at the gate midway (li.3: centres 340 apart); pads whose li must
     reach L3/Lp pass the pmos contact row, so pmos contacts there need li jogs (maj3 style).
-  Estimated width 48-52 sites. COUT part should take h_maj3's foot-precharged maj3 redraw.
+  Estimated width 48-52 sites. COUT part should take the foot-precharged maj3 layout, now in the library
+  (cells/skedl_dr__maj3_1.cpp, 31 sites: one Euler-path nmos chain per half, FOOT on met1 Ln,
+  D on L3).
   h_fa2 (2026-12-16, 120 min; floorplan of the SUM core, prototype below): the crossing/track budget
   of the SUM tree, checked on paper against the CDL device mapping and the xchain vertical plan
   (place/src/xchain.cpp: Ln/L1/L2/L3/Lp mcon y 410/780/1150/1610/2140, row-A pads 870-1200,
