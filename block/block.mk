@@ -13,10 +13,12 @@ block: cells venv
 # Route trial: every library cell once, through the same flow (finds pins the router cannot reach).
 ROUTE_TRIAL_DIR := $(BUILD)/route_trial
 .PHONY: route-trial
-route-trial: cells
+route-trial: cells venv
 	@mkdir -p $(ROUTE_TRIAL_DIR)
+	rm -rf $(ROUTE_TRIAL_DIR)/work
+	$(PY) block/gen_route_trial.py $(BUILD)/cmake/bin/skedl_cells $(ROUTE_TRIAL_DIR)/route_trial.v
 	cd $(ROUTE_TRIAL_DIR) && TMPDIR=/tmp SKEDL_ROOT=$(CURDIR) SKEDL_BUILD=$(BUILD) \
-	  SKEDL_BLOCK_NETLIST=$(CURDIR)/block/route_trial.v \
+	  SKEDL_BLOCK_NETLIST=$(ROUTE_TRIAL_DIR)/route_trial.v \
 	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	  WORK_HOME=$(ROUTE_TRIAL_DIR)/work NUM_CORES=$(JOBS)
 

@@ -16,7 +16,8 @@ routing with 0 route DRC violations, after the AND2/OR2 were redrawn so that no 
 lies within met1.2 of the router's landing on an input pin (the first version left 18 met1
 spacing violations there: its dynamic-node track ran under the row-A input pins).
 
-`make route-trial` runs the same flow on block/route_trial.v, one instance of every library cell.
+`make route-trial` runs the same flow on a netlist with one instance of every registered library cell
+(block/gen_route_trial.py, every output loaded so that every pin is routed).
 On 2026-12-16 the first trial stopped in global routing with DRT-0073 (no access point) on
 xor2_1/A_F, clkbuf_1/X, s2dr_1/CLK and cnor_1/Y. clkbuf, cnor and s2dr were redrawn (pin li1 on a
 grid point with no internal met1 within met1.2 of the landing); xor2_1/A_F remains: its

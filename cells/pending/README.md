@@ -5,11 +5,25 @@ registered. Each one waits for a named reason:
 
 - skedl_dr__a21o_1.cpp, skedl_dr__o21a_1.cpp (+ a21o.hpp): keeper redrawn as the 2-device
   stack; 18 sites; DRC 0 (row, mirrored), abut 0, LVS match, X 0.19 % / D 0.02 % balance, 65/65
-  vectors, ff glitch spec met; but supply charge per cycle after extraction has NED 15.5 %
-  (schematic 11.3 %), above the 10 % spec of README.md. Cause: the f rail's series-stack middle
-  node N2 and its two feet are charged from D_F whenever B1_F and A1_F/A2_F are on while CLK is
-  low (200 ps before evaluate, 100 ps after), and keep that charge into the next cycle. Needs a
-  circuit change (issue 5), e.g. precharging N2 as the xor2/mux2 networks do.
+  vectors, ff glitch spec met; but NED after extraction is 15.5 % (schematic 11.3 %) > 10 %.
+  Circuit fix found, layout not yet redrawn (the CDLs in cdl/ still describe this layout).
+  Measured on this layout's extraction with the fix applied to the netlist (feet renamed/pfets
+  added, no extra wiring), tt / ss / ff, 65/65 vectors each, ff glitch spec met:
+    * all four CLK feet joined into one foot node, no precharge device: NED 7.96 / 9.05 / 9.43 %
+      (a21o), 8.11 / 9.07 / 8.43 % (o21a); schematic 7.77 % / 8.95 % (one CLK nfet W 1.04).
+      Any partial join (per rail, pairs, three feet) stays at 10.3-21.9 %: a foot shared by every
+      branch is recharged from the precharging D through whichever branch the code holds on in
+      the hold window, so it starts each cycle equal. Sensitive to foot wiring: +1 fF on the
+      foot gives 8.6 % tt, 10.7 % ff.
+    * that shared foot precharged (pfet_01v8 W 0.42, gate CLK, source VPWR): 7.78 / 6.84 % tt.
+    * best: precharge the B1 foot of the two-branch rail (FT2: D_T-B1_T-foot) and the joined
+      feet of the B1-on-top rail (FF1 = FF2), leave the series-stack foot (FT1) floating: 2 pfets,
+      NED 6.09 % tt, 6.16 % ss, 6.02 % ff for both cells. Precharging all four feet: 7.72 / 6.69 %;
+      precharging N1 or N2 as well makes it worse (9.2-10.6 %: they then swing the full VDD).
+  What blocks the redraw: every foot sits under a dense pad row A (pads at 480 nm pitch,
+  li.3 leaves no li vertical between them) and under met1 Tn (D_T on the t side, N2 on the f side),
+  so no foot reaches the pmos row or another foot without reordering the chains (e.g. the foot
+  on the axis, shared by both halves) or moving pads to row B.
 - skedl_dr__fa_1 (no layout yet; h_fa session 2026-12-16 ran out of time after the circuit
   and floorplan work below). Circuit settled at schematic level (cdl/skedl_dr__fa_1.cdl,
   _2.cdl updated consistently): every CLK foot precharged (XPF1..8, pfet W 0.42) and NX, NY
