@@ -100,3 +100,39 @@ registered. Each one waits for a named reason:
     [A_F island] [COUT tree (own CLK bar from Ln)] [COUT out], DS to the keeper/inverter as a
     transposed L2/L3 pair; inputs to COUT arrive on different tracks left/right, so COUT's pad
     climbs must reach both tracks' heights (symmetric li, asymmetric mcon) to keep DC exact.
+  h_fa3 (2026-12-16): ONE-CELL FA IS BLOCKED BY LATCH-UP SPACING; SUM block drawn complete.
+  * Finding: the drc flow's self_MY contexts (tap | CELL | CELL mirrored | tap) fail LU.2/LU.3
+    (diffusion within 15 um of a tap) for any cell wider than ~32 sites: the 33-site draft of
+    this file failed exactly there (row/row_MX clean), 32 sites passes. Cells carry no taps by
+    design, so the one-cell FA (SUM block alone 32 sites, + COUT ~25-29) cannot be clean. Split it.
+  * cells/pending/skedl_dr__fa_1.cpp is now the complete SUM block (32 sites): the h_fa2 tree
+    with DS at 2330 / CIN_T 2670 / NX' 3010 (room for the PPS pfet; a 0.52 pfet beside a 0.42 one
+    in one chain needs 250 nm on that side, poly.7), NY pfets + PPS, NX' pfet (XPP9/9B) + foot
+    pfet (XPF) + the A island (VGND | CLK | FOOT | A | NB'') under one through CLK column, NB/NA
+    pfet (XPP8/7), output stage (keeper stack + inverter), one CLK poly bar from the axis to 5030
+    (no CLK metal at all: every non-CLK poly column lies outward of the bar's end). Header lists
+    every coordinate and track. Registered temporarily as skedl_dr__fa_1 and checked against the
+    SUM part of cdl/skedl_dr__fa_1.cdl (the COUT lines removed, ports A_T A_F B_T B_F CIN_T CIN_F
+    CLK SUM_T SUM_F VGND VNB VPB VPWR): Magic DRC 0 (row, row_MX, self_MY_left/right), abut 0,
+    Netgen "match", extracted DS_T/DS_F 1.8537/1.8539 fF (0.01 %), SUM_T/SUM_F 0.07 %; after
+    extraction (DualRailRun with ins A B CIN, outs SUM, 5 fF) 65/65 at tt/ss/ff, NED 4.46/4.34/
+    4.62 %, ff glitch spec (0.8 V, 1 ns) met. Inputs not balanced (not tested): CIN 6.2 %, B 23 %.
+  * DS leaves on transposed tracks (right DS_F on Lp, left DS_T on L1, both 2330 -> 5690): equal
+    lengths gave 6.4 % (Lp runs 140 from the VPWR rail); DS_T's L1 starts at 1850 instead (met1.2
+    from the B_T end) -> 0.01 %.
+  * Pins: A_T/A_F (4830, 1.53), CLK (3450, 1.53, second licon pad on the bar), SUM (7130, 1.19)
+    have router landings (checked with a script: mcon in pin li, met1 pad 0.14 from all met1).
+    OPEN: B_T, B_F, CIN_T, CIN_F have none: their pads lie where all five lines run (|x| < 2815),
+    and the free zones (y 1.53 needs L2+L3 absent: |x| >= 3100; y 2.21 needs Lp absent) are not
+    reachable in li (NX' vertical 3010, NY/DS verticals, pmos stubs). Candidate: extend each CIN
+    line outward (right L2 / left L3 are free beyond 2815+430) to an mcon + li pin stub in the
+    3100-3400 gap between NX' and the island (one net per half per gap: CIN_T right, CIN_F left
+    mirrored OK), and give B a pin stub at y 2.21 right of x 1275 (B_F, Lp free 1560-1900) after
+    moving the NY pmos contact/VPWR, or route B on Ln beyond NX'. Not tried.
+  * Split estimate: (1) skedl_dr__xor3_1 = this file renamed, CDL = the SUM part above (+ _2 with
+    wider inverters), functions.py line ("A","B","CIN")->("X",) or keep SUM naming, B/CIN pin
+    access (above), ~1-2 h. (2) skedl_dr__maj3_1 is the COUT half: its foot-precharge redraw
+    (entry above) is the only work; the fa CDL's per-foot pfets (XPF1..6) differ from maj3's merged
+    FOOT_T/FOOT_F, so adopt one of the two. (3) Drop skedl_dr__fa_1 (and _2) from cdl/ and
+    char/functions.py, or define fa as a two-cell macro in the flow; A/B/CIN fan out to both cells
+    at the router level (input capacitance of each rail doubles versus the shared-input one-cell).
