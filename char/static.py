@@ -102,7 +102,9 @@ class StaticBench(CellBench):
             lo, hi = dict(side, **{pin: 0}), dict(side, **{pin: 1})
             src = {k: v[:2] + [(t0 + ramp, v[2][1]), (t0 + w, v[2][1]), (t0 + w + ramp, v[0][1])]
                    for k, v in self.edge(lo, hi, t0, ramp).items()}
-            r = self.s.run_tran(t0 + 2 * w, self.tmax(ramp),
+            # stop on a 10 ps grid: ngspice can fail on a last step a hair before an odd stop time
+            tstop = float(np.ceil((t0 + 2 * w) / 10e-12) * 10e-12)
+            r = self.s.run_tran(tstop, self.tmax(ramp),
                                 [pin.lower(), self.output.lower(), "i(vdd)"],
                                 sources=src, caps={"cl": load}, vector=vector)
             t, vin, vout, i = r["time"], r[pin.lower()], r[self.output.lower()], r["i(vdd)"]
