@@ -3,18 +3,22 @@
 //
 // Symmetry: the mirror maps D_T <-> D_F, X_T <-> X_F, A_T <-> A_F and N1 <-> N2 and keeps B_T,
 // B_F, CLK (X(!A, B) = !X(A, B)). Every device pairs with its mirror image, but N1 and N2 both
-// reach both halves and swap under the mirror, so they must cross on the axis: that crossing
-// (met1 lines L1/L2 over |x| < 1.17 um, transposed) is the only departure from an exact mirror.
+// reach both halves and swap under the mirror, so their met1 lines must cross: N1 on Ln, N2 on
+// L1 with a step down to Ln at its left end (the only departure from an exact mirror).
 //
-//  nmos (x from axis, nm):  VGND(0) | CLK 240 | FOOT | A 640 | N 1020 | B_F 1610 | D 1970 | B_T 2185
+//  nmos (x from axis, nm):  VGND(0) | CLK 240 | FOOT | A 640 | N 1030 | B_F 1610 | D 1970 | B_T 2185
 //                           | N' 2400      || VGND 2920 | inv 3135 | X 3350
 //  pmos:                    VPWR(0) | CLK 240 | N 1020  || VPWR 1540 | CLK 1755 | D 1970 | keeper
 //                           2265, 2625 (series) | VPWR 2840 | inv 3135 | X 3350
 //  right half: N = N2 (A_F device, PP2), N' = N1; left half: N = N1 (A_T, PP1), N' = N2.
 //  CLK: the c1 columns (feet + PP1/PP2) and the PPT/PPF gates joined by one poly bar in pad row B.
-//  li verticals: N (nmos-pmos), D (nmos-pmos), X; N' reaches Tn; a li twist at +-340 per N.
-//  met1: Tn N' -> twist; L1 N1 across; L2 N2 across, D -> inverter pad; L3 B_F across,
-//  keeper -> X; Tp B_T across.
+//  li verticals: N (nmos-pmos), D (nmos-pmos), X; keeper pad -> X in pad row B.
+//  met1: Ln N1 across (left N to right N'); L1 N2 across (right N to x = -1.46 um, step to Ln,
+//  on to the left N'); L2 D -> inverter pad; U1 B_F across; U2 B_T across.
+//  Router access: each input pin's li1 covers a grid (or half-grid) column at a y where a via
+//  landing keeps met1.2 to every line: y = 1.36 um (kPinLandingY, between L1 and U1) for A_T,
+//  A_F, CLK (x = +-0.23 um) and B_F (x = 1.38 um, left of L2's start), y = 1.70 um for B_T
+//  (between L2 and U2); X_T/X_F land at y = 1.19 um past L2's end.
 #include "cells.hpp"
 #include "skedl/place.hpp"
 #include "skedl/xchain.hpp"
@@ -37,11 +41,15 @@ constexpr Coord kNone = XRegion::kNone;
 // Columns (nm from the axis). Spacings: licon.11 55 between contact and gate, li.3 170
 // between li verticals/pads, poly.2 210 between pads, diff/tap.3 270 between diffusions,
 // hvtp.4 360 between the keeper channel and other pfet channels (Magic sky130A.tech).
-constexpr Coord kClk = 240, kA = 640, kN = 1020, kBf = 1610, kD = 1970, kBt = 2185, kNo = 2400;
+// kNn: the nmos N contact sits li.3 right of the A pin li (grid column 0.69 um); the pmos N
+// contact kNp cannot follow (diff/tap.3 to the VPWR region at kVpwr1).
+constexpr Coord kClk = 240, kA = 640, kNn = 1030, kNp = 1020, kBf = 1610, kD = 1970, kBt = 2185, kNo = 2400;
 constexpr Coord kVgnd2 = 2920, kInv = 3135, kX = 3350;
 constexpr Coord kVpwr1 = 1540, kPpf = 1755, kK1 = 2265, kK2 = 2625, kVpwr2 = 2840;
-constexpr Coord kTwist = 340;      // li twist verticals: 170 from the CLK-side VGND stub and A pad
-constexpr Coord kPadA = 680, kPadBt = 2310, kPadKeep = 2650, kPadInv = 3010, kPadClk = 230;
+constexpr Coord kPadA = 690, kPadBt = 2310, kPadKeep = 2650, kPadInv = 3010, kPadClk = 230;
+constexpr Coord kPinBf = 1380;    // B_F landing column (half-grid), li.3 right of the N vertical
+constexpr Coord kBtLandY = 1700;  // B_T landing (met1 half-track): L2 below, U2 (B_T) above
+constexpr Coord kStep = 1460;  // N2's step L1 -> Ln: met1.2 right of N1's Ln end (-kNn)
 constexpr Coord kW = 16 * kSite;
 
 void build(Library& lib) {
@@ -50,14 +58,17 @@ void build(Library& lib) {
   Half right(c, axis, +1), left(c, axis, -1);
 
   const XChain n_main{{{kClk, kWn}, {kA, kWn}, {kBf, kWn}, {kBt, kWn}},
-                      {{0, true}, {kNone}, {kN}, {kD}, {kNo}}, true};
+                      {{0, true}, {kNone}, {kNn}, {kD}, {kNo}}, true};
   const XChain n_out{{{kInv, kWinvN}}, {{kVgnd2, true}, {kX}}, false};
-  const XChain p_pre{{{kClk, kWpreN}}, {{0, true}, {kN}}, true};
+  const XChain p_pre{{{kClk, kWpreN}}, {{0, true}, {kNp}}, true};
   // Keeper stack D - K1 - KS (uncontacted, poly.2 210) - K2 - VPWR.
   const XChain p_out{{{kPpf, kWpre}, {kK1, kWkeep}, {kK2, kWkeep}, {kInv, kWinvP}},
                      {{kVpwr1, true}, {kD}, {kNone}, {kVpwr2, true}, {kX}}, false};
   const Coord n_top = kNBottom + kWn, n_inv_top = kNBottom + kWinvN;
   const Coord p_pre_bot = kPTop - kWpreN, p_bot = kPTop - kWpre, p_keep_bot = kPTop - kWkeep;
+  // li1 that a line's mcon lands on reaches the mcon top; pin li1 spans the landing band.
+  auto mcon_top = [](Line l) { return line_mcon_y0(l) + 170; };
+  const Coord land0 = kPinLandingY - 90, land1 = kPinLandingY + 90;  // (pin text centres on the 5 nm grid)
 
   for (Half* h : {&right, &left}) {
     nmos_chain(*h, n_main);
@@ -69,41 +80,45 @@ void build(Library& lib) {
     h->rect("poly", 0, pad_y0(kRowB), kPpf + 75, pad_y1(kRowB));
     poly_v(*h, kPpf, 150, pad_y1(kRowB), p_bot);
     pad(*h, kPadClk, kRowB, true);
-    h->li(0, 1560, kPadClk + 165, 1900);  // CLK li bar over both pads, up to the y = 1.87 grid
-    // Inputs: pads in row A.
+    h->li(0, 1560, kPadClk + 165, 1900);   // CLK li bar over both pads
+    h->li(0, land0, kPadClk + 85, 1560);   // down over the landing band (columns +-0.23 um)
+    // Inputs: pads in row A; li1 from each pad over the landing band.
     poly_v(*h, kA, 150, n_top, pad_y0(kRowA));
     pad(*h, kPadA, kRowA);
+    h->li(kPadA - 85, pad_y1(kRowA), kPadA + 85, land1);
     poly_v(*h, kBf, 150, n_top, pad_y0(kRowA));
     pad(*h, kBf, kRowA);
-    h->li(kBf - 85, pad_y0(kRowA), kBf + 85, 1810);  // B_F up to line L3
+    h->li(kBf - 85, pad_y0(kRowA), kBf + 85, mcon_top(kU1));  // B_F up to line U1
+    h->li(kPinBf - 85, land0, kBf + 85, land1);                 // landing on the half-grid column
     poly_v(*h, kBt, 150, n_top, pad_y0(kRowA));
     pad(*h, kPadBt, kRowA);
     h->rect("poly", kBt - 75, pad_y0(kRowA), kPadBt, pad_y1(kRowA));  // pad over the whole gate (poly.1a)
-    h->li(kPadBt - 85, pad_y0(kRowA), kPadBt + 85, 2340);  // B_T up to line Tp
-    h->li(kPadBt - 85, 1030, kPadBt + 305, pad_y1(kRowA));  // B_T pin over the x grid
-    // Keeper gates (both X): joined under the pmos diffusion (poly.4 130 > 75), pad in row B.
+    h->li(kPadBt - 85, pad_y0(kRowA), kPadBt + 85, mcon_top(kU2));  // B_T up to line U2
+    // Keeper gates (both X): joined under the pmos diffusion (poly.4 130 > 75), pad in row B,
+    // li1 across pad row B to the X vertical (above the inverter pad, li.3).
     h->rect("poly", kK1 - 75, p_keep_bot - 130 - 150, kK2 + 75, p_keep_bot - 130);  // 150 tall (poly.1a)
     pad(*h, kPadKeep, kRowB);
+    h->li(kPadKeep - 85, 1560, kX, 1730);
     // Inverter column (nmos + pmos gate, net D), pad in row A reaching line L2.
     poly_v(*h, kInv, 150, n_inv_top, p_bot);
     pad(*h, kPadInv, kRowA);
-    h->li(kPadInv - 85, pad_y0(kRowA), kPadInv + 85, 1320);
-    // li verticals: N (nmos-pmos), D (nmos-pmos), X; X pin over the grid; twist for N'.
-    h->li(kN - 85, stub_y0(true), kN + 85, stub_y1(false));
+    h->li(kPadInv - 85, pad_y0(kRowA), kPadInv + 85, mcon_top(kL2));
+    // li verticals: N (nmos-pmos), D (nmos-pmos), X; X pin over the grid.
+    h->li(kNn - 85, stub_y0(true), kNn + 85, stub_y1(false));
     h->li(kD - 85, stub_y0(true), kD + 85, stub_y1(false));
     h->li(kX - 85, stub_y0(true), kX + 85, stub_y1(false));
     h->li(kX - 85, 1030, kX + 185, pad_y1(kRowA));
-    h->li(kTwist - 85, 330, kTwist + 85, 1320);
-    // met1: N' on Tn to the twist; D to the inverter pad on L2; keeper to X on L3.
-    line(*h, kLn, kTwist, kNo, {kTwist, kNo});
+    // met1: D to the inverter pad on L2 (clear of the B_F landing at kPinBf).
     line(*h, kL2, kD, kPadInv, {kD, kPadInv});
-    line(*h, kL3, kPadKeep, kX, {kPadKeep, kX});
   }
   // Lines across the axis (drawn once, right-half coordinates).
-  line(right, kL1, -kN, kTwist, {-kN, kTwist});    // N1: left N, right twist (right N')
-  line(right, kL2, -kTwist, kN, {-kTwist, kN});    // N2: left twist (left N'), right N
-  line(right, kL3, -kBf, kBf, {-kBf, kBf});        // B_F
-  line(right, kLp, -kPadBt, kPadBt, {-kPadBt, kPadBt});  // B_T
+  line(right, kLn, -kNn, kNo, {-kNn, kNo});            // N1: left N, right N'
+  line(right, kL1, -kStep, kNn, {kNn});                // N2: right N ...
+  // ... step between the two lines' ends (line(): 145 = mcon/2 + met1.5, 30 = met1.4) ...
+  right.rect("met1", -kStep - 145, line_mcon_y0(kLn) - 30, -kStep + 145, mcon_top(kL1) + 30);
+  line(right, kLn, -kNo, -kStep, {-kNo});              // ... left N'
+  line(right, kU1, -kBf, kBf, {-kBf, kBf});            // B_F
+  line(right, kU2, -kPadBt, kPadBt, {-kPadBt, kPadBt});  // B_T
 
   c.add_label({"D_T", layer("li1"), left.abs(kD - 85, 1480, kD + 85, 1650)});
   c.add_label({"D_F", layer("li1"), right.abs(kD - 85, 1480, kD + 85, 1650)});
@@ -113,11 +128,12 @@ void build(Library& lib) {
   auto pin = [&](const std::string& n, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
     c.add_pin({n, layer("li1"), r, d, u, false});
   };
-  pin("A_T", left.abs(kPadA - 85, pad_y0(kRowA), kPadA + 85, pad_y1(kRowA)), PinDir::Input);
-  pin("A_F", right.abs(kPadA - 85, pad_y0(kRowA), kPadA + 85, pad_y1(kRowA)), PinDir::Input);
-  pin("B_F", right.abs(kBf - 85, pad_y0(kRowA), kBf + 85, pad_y1(kRowA)), PinDir::Input);
-  pin("B_T", right.abs(kPadBt + 135, 1030, kPadBt + 305, pad_y1(kRowA)), PinDir::Input);
-  pin("CLK", right.abs(kPadClk - 165, 1560, kPadClk + 165, 1900), PinDir::Input, PinUse::Clock);
+  // Input pin labels over the landing band (the LEF port is the whole li1 piece).
+  pin("A_T", left.abs(kPadA - 85, land0, kPadA + 85, land1), PinDir::Input);
+  pin("A_F", right.abs(kPadA - 85, land0, kPadA + 85, land1), PinDir::Input);
+  pin("B_F", right.abs(kPinBf - 85, land0, kPinBf + 85, land1), PinDir::Input);
+  pin("B_T", right.abs(kPadBt - 85, kBtLandY - 85, kPadBt + 85, kBtLandY + 85), PinDir::Input);
+  pin("CLK", right.abs(kPadClk - 85, land0, kPadClk + 85, land1), PinDir::Input, PinUse::Clock);
   pin("X_T", left.abs(kX + 15, 1030, kX + 185, pad_y1(kRowA)), PinDir::Output);
   pin("X_F", right.abs(kX + 15, 1030, kX + 185, pad_y1(kRowA)), PinDir::Output);
   c.add_pin({"VGND", layer("met1"), {0, -240, kW, 240}, PinDir::InOut, PinUse::Ground, true});

@@ -1662,7 +1662,7 @@ MACRO skedl_dr__xor2_1
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER li1 ;
-        RECT 4.275 0.870 4.445 1.200 ;
+        RECT 4.285 0.870 4.455 1.450 ;
     END
   END A_F
   PIN A_T
@@ -1671,7 +1671,7 @@ MACRO skedl_dr__xor2_1
     ANTENNAGATEAREA 0.078000 ;
     PORT
       LAYER li1 ;
-        RECT 2.915 0.870 3.085 1.200 ;
+        RECT 2.905 0.870 3.075 1.450 ;
     END
   END A_T
   PIN B_F
@@ -1680,7 +1680,9 @@ MACRO skedl_dr__xor2_1
     ANTENNAGATEAREA 0.156000 ;
     PORT
       LAYER li1 ;
-        RECT 5.205 0.870 5.375 1.810 ;
+        RECT 4.975 1.270 5.375 1.450 ;
+        RECT 5.205 0.870 5.375 1.270 ;
+        RECT 5.205 1.450 5.375 1.845 ;
     END
   END B_F
   PIN B_T
@@ -1689,9 +1691,7 @@ MACRO skedl_dr__xor2_1
     ANTENNAGATEAREA 0.156000 ;
     PORT
       LAYER li1 ;
-        RECT 5.905 0.870 6.075 1.030 ;
-        RECT 5.905 1.030 6.295 1.200 ;
-        RECT 5.905 1.200 6.075 2.340 ;
+        RECT 5.905 0.870 6.075 2.215 ;
     END
   END B_T
   PIN CLK
@@ -1701,6 +1701,7 @@ MACRO skedl_dr__xor2_1
     PORT
       LAYER li1 ;
         RECT 3.285 1.560 4.075 1.900 ;
+        RECT 3.365 1.270 3.995 1.560 ;
     END
   END CLK
   PIN VGND
@@ -1744,9 +1745,13 @@ MACRO skedl_dr__xor2_1
     ANTENNADIFFAREA 0.249100 ;
     PORT
       LAYER li1 ;
+        RECT 6.245 1.480 6.415 1.560 ;
+        RECT 6.245 1.560 7.115 1.730 ;
+        RECT 6.245 1.730 6.415 1.810 ;
         RECT 6.945 0.280 7.115 1.030 ;
         RECT 6.945 1.030 7.215 1.200 ;
-        RECT 6.945 1.200 7.115 2.440 ;
+        RECT 6.945 1.200 7.115 1.560 ;
+        RECT 6.945 1.730 7.115 2.440 ;
     END
   END X_F
   PIN X_T
@@ -1758,7 +1763,11 @@ MACRO skedl_dr__xor2_1
       LAYER li1 ;
         RECT 0.145 1.030 0.415 1.200 ;
         RECT 0.245 0.280 0.415 1.030 ;
-        RECT 0.245 1.200 0.415 2.440 ;
+        RECT 0.245 1.200 0.415 1.560 ;
+        RECT 0.245 1.560 1.115 1.730 ;
+        RECT 0.245 1.730 0.415 2.440 ;
+        RECT 0.945 1.480 1.115 1.560 ;
+        RECT 0.945 1.730 1.115 1.810 ;
     END
   END X_T
   OBS
@@ -1768,38 +1777,34 @@ MACRO skedl_dr__xor2_1
       RECT 0.585 0.870 0.755 1.320 ;
       RECT 0.675 0.085 0.845 0.610 ;
       RECT 0.755 2.110 0.925 2.635 ;
-      RECT 0.945 1.480 1.115 1.810 ;
-      RECT 1.065 1.030 1.455 1.200 ;
       RECT 1.195 0.280 1.365 0.610 ;
-      RECT 1.285 0.870 1.455 1.030 ;
-      RECT 1.285 1.200 1.455 2.340 ;
+      RECT 1.285 0.870 1.455 2.215 ;
       RECT 1.625 0.280 1.795 2.440 ;
-      RECT 1.985 0.870 2.155 1.810 ;
+      RECT 1.985 0.870 2.155 1.270 ;
+      RECT 1.985 1.270 2.385 1.450 ;
+      RECT 1.985 1.450 2.155 1.845 ;
       RECT 2.055 2.110 2.225 2.635 ;
-      RECT 2.575 0.280 2.745 2.440 ;
-      RECT 3.255 0.330 3.425 1.320 ;
+      RECT 2.565 0.280 2.735 2.110 ;
+      RECT 2.565 2.110 2.745 2.440 ;
       RECT 3.595 0.085 3.765 0.610 ;
       RECT 3.595 2.110 3.765 2.635 ;
-      RECT 3.935 0.330 4.105 1.320 ;
-      RECT 4.615 0.280 4.785 2.440 ;
+      RECT 4.615 2.110 4.795 2.440 ;
+      RECT 4.625 0.280 4.795 2.110 ;
       RECT 5.135 2.110 5.305 2.635 ;
       RECT 5.565 0.280 5.735 2.440 ;
       RECT 5.995 0.280 6.165 0.610 ;
-      RECT 6.245 1.480 6.415 1.810 ;
       RECT 6.435 2.110 6.605 2.635 ;
       RECT 6.515 0.085 6.685 0.610 ;
       RECT 6.605 0.870 6.775 1.320 ;
     LAYER met1 ;
-      RECT 0.185 1.580 1.175 1.810 ;
       RECT 0.525 1.120 1.855 1.350 ;
-      RECT 1.135 0.380 3.485 0.610 ;
-      RECT 1.225 2.110 6.135 2.340 ;
-      RECT 1.925 1.580 5.435 1.810 ;
-      RECT 2.515 0.750 4.165 0.980 ;
-      RECT 3.195 1.120 4.845 1.350 ;
-      RECT 3.875 0.380 6.225 0.610 ;
+      RECT 1.135 0.380 2.365 0.610 ;
+      RECT 1.225 2.015 6.135 2.245 ;
+      RECT 1.925 1.645 5.435 1.875 ;
+      RECT 2.075 0.610 2.365 0.750 ;
+      RECT 2.075 0.750 4.855 0.980 ;
+      RECT 2.505 0.380 6.225 0.610 ;
       RECT 5.505 1.120 6.835 1.350 ;
-      RECT 6.185 1.580 7.175 1.810 ;
   END
 END skedl_dr__xor2_1
 END LIBRARY

@@ -20,8 +20,9 @@ constexpr Coord kEndcap = 130;                     // poly.8
 constexpr Coord kRailLi = 85;                      // li rail half width (kit)
 constexpr Coord kEnc = 40;                         // licon.5a: diff around a contact
 // met1 lines: Tn and Tp as place.cpp; L1..L3 at 140 nm (met1.2) steps of 230 nm lines
-// (mcon 170 + 2 x met1.4 30), so that each can take an mcon anywhere.
-constexpr Coord kLineY0[5] = {410, 780, 1150, 1610, 2140};
+// (mcon 170 + 2 x met1.4 30), so that each can take an mcon anywhere. U1/U2 (upper lines of
+// the pin-landing plan) follow them.
+constexpr Coord kLineY0[7] = {410, 780, 1150, 1610, 2140, 1675, 2045};
 
 void check_xplan() {
   static bool done = false;
@@ -39,6 +40,13 @@ void check_xplan() {
     need(kLineY0[i + 1] - kLineY0[i] - kCut - 2 * m >= s, "met1.2 (lines)");
   need(kLineY0[0] - m - 240 >= s, "met1.2 (Tn to VGND rail)");
   need(kHeight - 240 - (kLineY0[4] + kCut + m) >= s, "met1.2 (Tp to VPWR rail)");
+  // Pin-landing plan: a via landing (mcon + met1.4 each side) centred at kPinLandingY keeps
+  // met1.2 to L1 below and U1 above; U1, U2 and the VPWR rail keep met1.2.
+  const Coord land_half = kCut / 2 + m;
+  need(kPinLandingY - land_half - (kLineY0[kL1] + kCut + m) >= s, "met1.2 (L1 to pin landing)");
+  need(kLineY0[kU1] - m - (kPinLandingY + land_half) >= s, "met1.2 (pin landing to U1)");
+  need(kLineY0[kU2] - kLineY0[kU1] - kCut - 2 * m >= s, "met1.2 (U1 to U2)");
+  need(kHeight - 240 - (kLineY0[kU2] + kCut + m) >= s, "met1.2 (U2 to VPWR rail)");
   done = true;
 }
 

@@ -29,7 +29,12 @@ struct XChain {
 };
 
 // met1 lines (mcon bottom y); Tn/Tp as place.cpp, L1..L3 between them, 140 nm apart (met1.2).
-enum Line { kLn, kL1, kL2, kL3, kLp };
+// U1, U2: upper lines that replace L3/Lp where pins need router access. With Ln and L1 below
+// and U1, U2 above, y = 1.36 um (a met1 half-track) stays clear, so a router's li1-met1 via
+// landing on a pin there keeps met1.2 to all four lines over the pin column (L2 only away
+// from pin columns).
+enum Line { kLn, kL1, kL2, kL3, kLp, kU1, kU2 };
+constexpr Coord kPinLandingY = 1360;  // centre of that clear band (cell coordinates, nm)
 Coord line_mcon_y0(Line l);
 
 void nmos_chain(Half& h, const XChain& c);

@@ -20,6 +20,11 @@ spacing violations there: its dynamic-node track ran under the row-A input pins)
 (block/gen_route_trial.py, every output loaded so that every pin is routed).
 On 2026-12-16 the first trial stopped in global routing with DRT-0073 (no access point) on
 xor2_1/A_F, clkbuf_1/X, s2dr_1/CLK and cnor_1/Y. clkbuf, cnor and s2dr were redrawn (pin li1 on a
-grid point with no internal met1 within met1.2 of the landing); xor2_1/A_F remains: its
-N1/N2 crossing (met1 lines L2 and Ln) leaves no clear grid point near A, so the xor2's wiring has
-to be re-planned (issue 6). AND2 and OR2 route.
+grid point with no internal met1 within met1.2 of the landing). The xor2 had no access on any
+input (A_T, A_F, B_T, B_F, CLK; the flow reports only the first): five met1 lines passed over
+its pin columns. Its wiring was re-planned (cells/skedl_dr__xor2_1.cpp, issue 6): N1 and N2
+cross on Ln and L1, B_F and B_T on two new upper lines U1/U2 (place/xchain), so y = 1.36 um
+stays clear over the A, CLK and B_F pins; B_T lands at y = 1.70 um, and the keeper reaches X in
+li1. The trial now routes every cell (with the committed lib/*.lib): detailed routing ends with
+0 violations (5_route_drc.rpt empty); `make route-trial` took 1 min 52 s and 1 min 22 s wall in
+two runs on 8 cores.

@@ -22,4 +22,4 @@ pairs (D*); the specs are 1 % and 2 % (tests/cells/test_library.py).
 | skedl_dr__or2_2 | 16 | 20.02 | or2_2 0.31 | or2_1+and2_1 0.62 | 22 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.61 %; D 1.38 % |
 | skedl_dr__s2dr_1 | 16 | 20.02 | buf_1 0.19 | buf_1+inv_1 0.38 | 20 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.06 %; D 0.02 % |
 | skedl_dr__s2dr_2 | 18 | 22.52 | buf_2 0.22 | buf_1+inv_1 0.33 | 24 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.06 %; D 0.01 % |
-| skedl_dr__xor2_1 | 16 | 20.02 | xor2_1 0.44 | a22o_1+a22o_1 0.88 | 20 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.01 %; D 0.22 % |
+| skedl_dr__xor2_1 | 16 | 20.02 | xor2_1 0.44 | a22o_1+a22o_1 0.88 | 20 | 0 errors (4 contexts) | 0 errors (12 contexts) | match | X 0.05 %; D 0.48 % |
