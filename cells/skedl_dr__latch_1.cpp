@@ -40,7 +40,8 @@
 //     within 1.7 um of the axis.
 //   Q_T/Q_F at (+-2990, 0.85): the Q li widened to 3075 (145 from the cell edge) at y 0.70-1.90;
 //     nearest met1 (L1'/L2' end at 1635, Ln at 2110, Lp 1.26 above) >= 0.46 away.
-#include "cells.hpp"
+#include "latch.hpp"
+#include "skedl/error.hpp"
 #include "skedl/place.hpp"
 #include "skedl/xchain.hpp"
 
@@ -65,7 +66,11 @@ constexpr Coord kVp1 = 850, kPp = 1195, kK2 = 2110;
 constexpr Coord kPadLock = 670, kPadD = 1150, kPadKeep = 1930, kPadInv = 2400;
 constexpr Coord kL1 = 1040, kL2 = 1410;  // mcon bottoms of the crossing lines L1', L2' (header)
 constexpr Coord kPinTop = 1955;         // D and CLK li up to the y = 1.87 um grid row
-constexpr Coord kW = 14 * kSite;
+// Drive 2 (latch_2): the output inverter's second finger at kQ2 = kQ + 215 (l/2 75 + licon.11
+// 55 + licon/2 85: kQ becomes the shared middle contact), its rail contact at kEnd2 = kQ2 + 215,
+// diffusion end kEnd2 + 85 + licon.5a 40 = 3505, 175 from the half's edge at 16 sites
+// (diff/tap.3 270 between abutted cells needs 135). Its poly joins the inverter pad poly in row A.
+constexpr Coord kQ2 = kQ + 215, kEnd2 = kQ2 + 215;
 
 // A met1 line of the xchain shape (mcon 170 + met1.4 30 above/below, met1.5 60 beyond the end
 // mcons) at mcon bottom y0.
@@ -75,16 +80,27 @@ void wire(Half& h, Coord y0, Coord x0, Coord x1, const std::vector<Coord>& mcons
   for (Coord x : mcons) h.rect("mcon", x - 85, y0, x + 85, y0 + 170);
 }
 
-void build(Library& lib) {
-  Cell& c = lib.new_cell("skedl_dr__latch_1");
+}  // namespace
+
+void build_latch_layout(Library& lib, const std::string& name, int drive) {
+  if (drive != 1 && drive != 2) throw GeometryError("latch layout: drive must be 1 or 2");
+  const bool d2 = drive == 2;
+  const Coord kW = (d2 ? 16 : 14) * kSite;
+  Cell& c = lib.new_cell(name);
   const Coord axis = kW / 2;
   Half right(c, axis, +1), left(c, axis, -1);
 
   const XChain n_main{{{kClk, kWn}, {kLock, kWn}, {kD, kWn}, {kKn, kWkn}},
                       {{0, true}, {kFoot}, {kNone}, {kY}, {kFoot2}}, true};
-  const XChain n_inv{{{kInv, kWinvN}}, {{kVg2, true}, {kQ}}, false};
-  const XChain p_main{{{kPp, kWpre}, {kKn, kWkeep}, {kK2, kWkeep}, {kInv, kWinvP}},
-                      {{kVp1, true}, {kY}, {kNone}, {kVg2, true}, {kQ}}, false};
+  XChain n_inv{{{kInv, kWinvN}}, {{kVg2, true}, {kQ}}, false};
+  XChain p_main{{{kPp, kWpre}, {kKn, kWkeep}, {kK2, kWkeep}, {kInv, kWinvP}},
+                {{kVp1, true}, {kY}, {kNone}, {kVg2, true}, {kQ}}, false};
+  if (d2) {  // second inverter finger: Q shared in the middle, rail at the outer end
+    n_inv.gates.push_back({kQ2, kWinvN});
+    n_inv.regions.push_back({kEnd2, true});
+    p_main.gates.push_back({kQ2, kWinvP});
+    p_main.regions.push_back({kEnd2, true});
+  }
   const Coord n_top = kNBottom + kWn, n_kn_top = kNBottom + kWkn, n_inv_top = kNBottom + kWinvN;
   const Coord p_bot = kPTop - kWpre, p_keep_bot = kPTop - kWkeep;
 
@@ -113,6 +129,10 @@ void build(Library& lib) {
     poly_v(*h, kInv, 150, n_inv_top, p_bot);
     pad(*h, kPadInv, kRowA);
     h->rect("poly", kPadInv - 135, pad_y0(kRowA), kInv + 75, pad_y1(kRowA));
+    if (d2) {  // second finger: nmos to pmos, joined to the pad poly in row A (under the Q li)
+      poly_v(*h, kQ2, 150, n_inv_top, p_bot);
+      h->rect("poly", kInv, pad_y0(kRowA), kQ2 + 75, pad_y1(kRowA));
+    }
     // Y to the inverter pad on li at row-A height (li.3 170 above the FOOT and VGND stubs).
     h->li(kY - 85, pad_y0(kRowA), kPadInv + 85, pad_y0(kRowA) + 170);
     // li verticals: Y (nmos Y contact -> pmos Y contact), Q (inverter drains).
@@ -150,6 +170,8 @@ void build(Library& lib) {
   c.add_pin({"VPWR", layer("met1"), {0, 2480, kW, 2960}, PinDir::InOut, PinUse::Power, true});
 }
 
-const Register reg({"skedl_dr__latch_1", [](Library& lib, const Faults&) { build(lib); }, {}});
+namespace {
+const Register reg({"skedl_dr__latch_1",
+                    [](Library& lib, const Faults&) { build_latch_layout(lib, "skedl_dr__latch_1", 1); }, {}});
 }  // namespace
 }  // namespace skedl::cells

@@ -31,11 +31,12 @@
 //   A1 at (2760, 1.87): landing met1 1.755-1.985; below it only Ln/L1 (top 0.98) and L2 (top
 //   1.35, from x 1535 on), above it nothing (Lp unused, L3 from x 3665 on).
 //   CLK at (0, 1.53): landing 1.415-1.645; Ln/L1 top 0.98, no L2/L3 within |x| < 1535.
-//   X at (4600, 0.85): landing 0.735-0.965; L2 bottom 1.12 (0.155 above), L1 ends at 2165,
-//   L3 bottom 1.58.
+//   X at (5060, 0.85): landing 0.735-0.965; L2 bottom 1.12 (0.155 above) and ends at x 4675,
+//   L1 ends at 2165, L3 bottom 1.58.
 // The pin extensions (li) are drawn in both halves so the mirror stays exact; the S_F/S_T pins
 // are labelled on the right half only.
-#include "cells.hpp"
+#include "mux2.hpp"
+#include "skedl/error.hpp"
 #include "skedl/place.hpp"
 #include "skedl/xchain.hpp"
 
@@ -71,20 +72,35 @@ constexpr Coord kPp2 = 2575, kVp2 = 3100, kPpf = 3315, kDp = 3530, kK1 = 3825, k
 constexpr Coord kPadInv = 4530;   // inverter pad, jogged inward of X (li.3 to the X li)
 constexpr Coord kPadKeep = 4005;  // keeper pad between the fingers (row B)
 constexpr Coord kClkEnd = kPpf + 75;
-constexpr Coord kW = 23 * kSite;
+// Drive 2 (mux2_2): the output inverter's second finger at kX2 = kX + 215 (l/2 75 + licon.11 55
+// + licon/2 85: kX becomes the shared middle contact), its rail contact at kEnd2 = kX2 + 215,
+// diffusion end kEnd2 + 85 + licon.5a 40 = 5465, 285 from the half's edge at 25 sites
+// (diff/tap.3 270 between abutted cells needs 135). Its poly joins the first finger's pad poly
+// in pad row A (under the X li1).
+constexpr Coord kX2 = kX + 215, kEnd2 = kX2 + 215;
+}  // namespace
 
-void build(Library& lib) {
-  Cell& c = lib.new_cell("skedl_dr__mux2_1");
+void build_mux2_layout(Library& lib, const std::string& name, int drive) {
+  if (drive != 1 && drive != 2) throw GeometryError("mux2 layout: drive must be 1 or 2");
+  const bool d2 = drive == 2;
+  const Coord kW = (d2 ? 25 : 23) * kSite;
+  Cell& c = lib.new_cell(name);
   const Coord axis = kW / 2;
   Half right(c, axis, +1), left(c, axis, -1);
 
   const XChain n_main{{{kClk1, kWn}, {kA0, kWn}, {kSf, kWn}, {kSt, kWn}, {kA1, kWn}, {kClk2, kWn}},
                       {{0, true}, {kNone}, {kN}, {kD}, {kNo}, {kNone}, {kVg, true}},
                       true};
-  const XChain n_inv{{{kInv, kWinvN}}, {{kVgInv, true}, {kX}}, false};
+  XChain n_inv{{{kInv, kWinvN}}, {{kVgInv, true}, {kX}}, false};
   const XChain p_1{{{kClk1, kWpreN}}, {{0, true}, {kN}}, true};
-  const XChain p_2{{{kPp2, kWpreN}, {kPpf, kWpre}, {kK1, kWkeep}, {kK2, kWkeep}, {kInv, kWinvP}},
-                   {{kNo}, {kVp2, true}, {kDp}, {kNone}, {kVpInv, true}, {kX}}, false};
+  XChain p_2{{{kPp2, kWpreN}, {kPpf, kWpre}, {kK1, kWkeep}, {kK2, kWkeep}, {kInv, kWinvP}},
+             {{kNo}, {kVp2, true}, {kDp}, {kNone}, {kVpInv, true}, {kX}}, false};
+  if (d2) {  // second inverter finger: X shared in the middle, rail at the outer end
+    n_inv.gates.push_back({kX2, kWinvN});
+    n_inv.regions.push_back({kEnd2, true});
+    p_2.gates.push_back({kX2, kWinvP});
+    p_2.regions.push_back({kEnd2, true});
+  }
   const Coord n_top = kNBottom + kWn, n_inv_top = kNBottom + kWinvN;
   const Coord p_pre_bot = kPTop - kWpreN, p_bot = kPTop - kWpre, p_keep_bot = kPTop - kWkeep;
   const Coord land_y0 = 1785, land_y1 = 1955;  // li under a landing at y = 1.87 um
@@ -122,13 +138,21 @@ void build(Library& lib) {
     h->li(kPadInv - 85, pad_y0(kRowA), kPadInv + 85, line_mcon_y0(kL2) + 170);
     h->rect("poly", kPadInv - 135, pad_y0(kRowA), kInv + 75, pad_y1(kRowA));
     poly_v(*h, kInv, 150, n_inv_top, p_bot);
+    if (d2) {  // second finger: nmos to pmos, joined to the pad poly in row A
+      poly_v(*h, kX2, 150, n_inv_top, p_bot);
+      h->rect("poly", kInv, pad_y0(kRowA), kX2 + 75, pad_y1(kRowA));
+    }
     // Keeper gates (X): bar under both fingers (poly.4: 130 below the diffusion), pad in row B
     // joined to the bar, L3 to X.
     h->rect("poly", kK1 - 75, p_keep_bot - 130 - 150, kK2 + 75, p_keep_bot - 130);
     pad(*h, kPadKeep, kRowB);
     line(*h, kL3, kPadKeep, kX, {kPadKeep, kX});
-    // X pin over the grid point (4600, 0.85).
-    h->li(kX - 85, 765, 5145, 935);
+    // X pin over the grid point (5060, 0.85); drive 2: (5060, 1.19), as at 0.85 the pin's li
+    // would come within li.3 (170) of the second finger's VGND stub (x 5255, top 0.61).
+    if (d2)
+      h->li(kX - 85, 1020, 5145, 1360);
+    else
+      h->li(kX - 85, 765, 5145, 935);
   }
   // Select lines across the axis (drawn once, right-half coordinates).
   line(right, kLn, -kSf, kSf, {-kSf, kSf});  // S_F
@@ -148,7 +172,7 @@ void build(Library& lib) {
   for (auto [h, s] : {std::pair{&left, std::string("_T")}, {&right, std::string("_F")}}) {
     pin("A0" + s, h->abs(375, land_y0, kPadA0 + 85, land_y1), PinDir::Input);
     pin("A1" + s, h->abs(kA1 - 85, land_y0, 2845, land_y1), PinDir::Input);
-    pin("X" + s, h->abs(4975, 765, 5145, 935), PinDir::Output);
+    pin("X" + s, d2 ? h->abs(4975, 1020, 5145, 1360) : h->abs(4975, 765, 5145, 935), PinDir::Output);
   }
   pin("S_F", right.abs(kSf - 85, land_y0, 1465, land_y1), PinDir::Input);
   pin("S_T", right.abs(1755, land_y0, kSt + 85, land_y1), PinDir::Input);
@@ -159,6 +183,8 @@ void build(Library& lib) {
   c.add_pin({"VPWR", layer("met1"), {0, 2480, kW, 2960}, PinDir::InOut, PinUse::Power, true});
 }
 
-const Register reg({"skedl_dr__mux2_1", [](Library& lib, const Faults&) { build(lib); }, {}});
+namespace {
+const Register reg({"skedl_dr__mux2_1",
+                    [](Library& lib, const Faults&) { build_mux2_layout(lib, "skedl_dr__mux2_1", 1); }, {}});
 }  // namespace
 }  // namespace skedl::cells

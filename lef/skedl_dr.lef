@@ -742,6 +742,138 @@ MACRO skedl_dr__latch_1
       RECT 5.005 2.110 6.315 2.340 ;
   END
 END skedl_dr__latch_1
+MACRO skedl_dr__latch_2
+  CLASS CORE ;
+  FOREIGN skedl_dr__latch_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.360 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.312000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.365 1.560 3.995 1.955 ;
+    END
+  END CLK
+  PIN D_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.745 0.870 4.915 1.955 ;
+    END
+  END D_F
+  PIN D_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 0.870 2.615 1.955 ;
+    END
+  END D_T
+  PIN Q_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    ANTENNADIFFAREA 0.263200 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.545 0.280 6.715 0.700 ;
+        RECT 6.545 0.700 6.755 1.900 ;
+        RECT 6.545 1.900 6.715 2.440 ;
+    END
+  END Q_F
+  PIN Q_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    ANTENNADIFFAREA 0.263200 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.700 0.815 1.900 ;
+        RECT 0.645 0.280 0.815 0.700 ;
+        RECT 0.645 1.900 0.815 2.440 ;
+    END
+  END Q_T
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.360 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 7.550 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 7.360 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 7.360 0.085 ;
+      RECT 0.000 2.635 7.360 2.805 ;
+      RECT 0.215 0.085 0.385 0.610 ;
+      RECT 0.215 2.110 0.385 2.635 ;
+      RECT 1.075 0.085 1.245 0.610 ;
+      RECT 1.075 2.110 1.245 2.635 ;
+      RECT 1.195 0.870 2.275 1.040 ;
+      RECT 1.195 1.040 1.365 1.200 ;
+      RECT 1.630 0.280 1.800 0.610 ;
+      RECT 1.665 1.480 1.835 2.340 ;
+      RECT 2.105 0.280 2.275 0.870 ;
+      RECT 2.105 1.040 2.275 2.440 ;
+      RECT 2.745 2.110 2.915 2.635 ;
+      RECT 2.925 0.870 3.095 1.580 ;
+      RECT 3.140 0.280 3.310 0.610 ;
+      RECT 3.595 0.085 3.765 0.610 ;
+      RECT 4.050 0.280 4.220 0.610 ;
+      RECT 4.265 0.870 4.435 1.580 ;
+      RECT 4.445 2.110 4.615 2.635 ;
+      RECT 5.085 0.280 5.255 0.870 ;
+      RECT 5.085 0.870 6.165 1.040 ;
+      RECT 5.085 1.040 5.255 2.440 ;
+      RECT 5.525 1.480 5.695 2.340 ;
+      RECT 5.560 0.280 5.730 0.610 ;
+      RECT 5.995 1.040 6.165 1.200 ;
+      RECT 6.115 0.085 6.285 0.610 ;
+      RECT 6.115 2.110 6.285 2.635 ;
+      RECT 6.975 0.085 7.145 0.610 ;
+      RECT 6.975 2.110 7.145 2.635 ;
+    LAYER met1 ;
+      RECT 0.585 2.110 1.895 2.340 ;
+      RECT 1.570 0.380 3.370 0.610 ;
+      RECT 2.045 1.010 4.495 1.240 ;
+      RECT 2.865 1.380 5.315 1.610 ;
+      RECT 3.990 0.380 5.790 0.610 ;
+      RECT 5.465 2.110 6.775 2.340 ;
+  END
+END skedl_dr__latch_2
 MACRO skedl_dr__maj3_1
   CLASS CORE ;
   FOREIGN skedl_dr__maj3_1 ;
@@ -1111,6 +1243,183 @@ MACRO skedl_dr__mux2_1
       RECT 9.150 1.580 10.345 1.810 ;
   END
 END skedl_dr__mux2_1
+MACRO skedl_dr__mux2_2
+  CLASS CORE ;
+  FOREIGN skedl_dr__mux2_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.500 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A0_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.125 1.785 6.495 1.955 ;
+        RECT 6.325 0.870 6.495 1.785 ;
+    END
+  END A0_F
+  PIN A0_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.005 0.870 5.175 1.785 ;
+        RECT 5.005 1.785 5.375 1.955 ;
+    END
+  END A0_T
+  PIN A1_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 8.365 0.870 8.535 1.785 ;
+        RECT 8.365 1.785 8.595 1.955 ;
+    END
+  END A1_F
+  PIN A1_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.078000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.905 1.785 3.135 1.955 ;
+        RECT 2.965 0.870 3.135 1.785 ;
+    END
+  END A1_T
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.720000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.665 1.445 5.835 1.815 ;
+    END
+  END CLK
+  PIN S_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.005 0.410 7.175 1.785 ;
+        RECT 7.005 1.785 7.215 1.955 ;
+    END
+  END S_F
+  PIN S_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.156000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.505 1.785 7.855 1.955 ;
+        RECT 7.685 0.780 7.855 1.785 ;
+    END
+  END S_T
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.500 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 11.690 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 11.500 2.960 ;
+    END
+  END VPWR
+  PIN X_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.263200 ;
+    PORT
+      LAYER li1 ;
+        RECT 10.575 0.280 10.745 1.020 ;
+        RECT 10.575 1.020 10.895 1.360 ;
+        RECT 10.575 1.360 10.745 2.440 ;
+    END
+  END X_F
+  PIN X_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.263200 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.020 0.925 1.360 ;
+        RECT 0.755 0.280 0.925 1.020 ;
+        RECT 0.755 1.360 0.925 2.440 ;
+    END
+  END X_T
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 11.500 0.085 ;
+      RECT 0.000 2.635 11.500 2.805 ;
+      RECT 0.325 0.085 0.495 0.610 ;
+      RECT 0.325 2.110 0.495 2.635 ;
+      RECT 1.135 0.870 1.305 1.320 ;
+      RECT 1.185 0.085 1.355 0.610 ;
+      RECT 1.265 2.110 1.435 2.635 ;
+      RECT 1.660 1.480 1.830 1.810 ;
+      RECT 2.135 1.150 2.305 2.440 ;
+      RECT 2.330 0.085 2.500 0.610 ;
+      RECT 2.565 2.110 2.735 2.635 ;
+      RECT 3.305 0.280 3.475 2.440 ;
+      RECT 3.645 0.780 3.815 1.785 ;
+      RECT 3.645 1.785 3.995 1.955 ;
+      RECT 3.985 0.280 4.155 1.320 ;
+      RECT 4.285 1.785 4.495 1.955 ;
+      RECT 4.325 0.410 4.495 1.785 ;
+      RECT 4.665 0.280 4.835 2.440 ;
+      RECT 5.665 0.085 5.835 0.610 ;
+      RECT 5.665 2.110 5.835 2.635 ;
+      RECT 6.665 0.280 6.835 2.440 ;
+      RECT 7.345 0.280 7.515 1.320 ;
+      RECT 8.025 0.280 8.195 2.440 ;
+      RECT 8.765 2.110 8.935 2.635 ;
+      RECT 9.000 0.085 9.170 0.610 ;
+      RECT 9.195 1.150 9.365 2.440 ;
+      RECT 9.670 1.480 9.840 1.810 ;
+      RECT 10.065 2.110 10.235 2.635 ;
+      RECT 10.145 0.085 10.315 0.610 ;
+      RECT 10.195 0.870 10.365 1.320 ;
+      RECT 11.005 0.085 11.175 0.610 ;
+      RECT 11.005 2.110 11.175 2.635 ;
+    LAYER met1 ;
+      RECT 0.695 1.580 1.890 1.810 ;
+      RECT 1.075 1.120 4.215 1.350 ;
+      RECT 3.585 0.750 7.915 0.980 ;
+      RECT 4.265 0.380 7.235 0.610 ;
+      RECT 7.285 1.120 10.425 1.350 ;
+      RECT 9.610 1.580 10.805 1.810 ;
+  END
+END skedl_dr__mux2_2
 MACRO skedl_dr__or2_1
   CLASS CORE ;
   FOREIGN skedl_dr__or2_1 ;
