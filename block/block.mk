@@ -4,7 +4,8 @@ BLOCK_DIR := $(BUILD)/block
 .PHONY: block
 block: cells venv
 	@mkdir -p $(BLOCK_DIR)
-	$(PY) block/gen_sbox.py $(BLOCK_DIR)/sbox_dr.v
+	rm -rf $(BLOCK_DIR)/work
+	$(PY) block/gen_sbox.py $(BLOCK_DIR)/sbox_dr.v --cells "$$($(BUILD)/cmake/bin/skedl_cells --list)"
 	cd $(BLOCK_DIR) && TMPDIR=/tmp SKEDL_ROOT=$(CURDIR) SKEDL_BUILD=$(BUILD) \
 	  SKEDL_BLOCK_NETLIST=$(BLOCK_DIR)/sbox_dr.v \
 	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \

@@ -7,7 +7,9 @@ outputs through the full adder and MAJ3), as a structural Verilog netlist of Ske
 
 The S-box is mapped by Yosys/ABC onto AND/OR/XOR/MUX/AOI3/OAI3 and their complements; in
 dual-rail logic a complement is free (the t and f wires are exchanged), so each gate becomes
-one Skedl cell. usage: python block/gen_sbox.py OUT.v [--json MAPPED.json]
+one Skedl cell. Drive 2: for every cell kind whose _2 is in the library (--cells, the list of
+`skedl_cells --list`), the instance with the largest fanout uses the _2, so every cell of the
+library appears. usage: python block/gen_sbox.py OUT.v [--cells "skedl_dr__... ..."]
 """
 import json
 import os
@@ -75,16 +77,37 @@ def check_mapping(mod):
 
 class Netlist:
     def __init__(self):
-        self.wires, self.insts, self.n = [], [], 0
+        self.wires, self.cells = [], []
 
     def pair(self, name):
         self.wires += [f"{name}_t", f"{name}_f"]
         return (f"{name}_t", f"{name}_f")
 
     def cell(self, kind, pins):
-        self.n += 1
-        conns = ", ".join(f".{p}({w})" for p, w in pins.items())
-        self.insts.append(f"  {kind} u{self.n} ({conns});")
+        self.cells.append([kind, pins])
+
+    def use_drive2(self, library):
+        """Per kind with a _2 in `library`: the instance whose outputs load the most pins."""
+        load = {}
+        for _, pins in self.cells:
+            for p, w in pins.items():
+                load[w] = load.get(w, 0) + 1
+        best = {}
+        for c in self.cells:
+            kind = c[0]
+            two = kind[:-1] + "2"
+            if not kind.endswith("_1") or two not in library:
+                continue
+            fan = sum(load[w] - 1 for p, w in c[1].items() if p.split("_")[0] in ("X", "Y", "Q", "SUM", "COUT"))
+            if kind not in best or fan > best[kind][0]:
+                best[kind] = (fan, c)
+        for _, c in best.values():
+            c[0] = c[0][:-1] + "2"
+
+    @property
+    def insts(self):
+        return [f"  {kind} u{n} ({', '.join(f'.{p}({w})' for p, w in pins.items())});"
+                for n, (kind, pins) in enumerate(self.cells, 1)]
 
 
 def build(mod):
@@ -146,14 +169,19 @@ def build(mod):
         nl.wires.append(dn)
         nl.cell(LIB + "cnor_1", {"A_T": f"q_t[{i}]", "A_F": f"q_f[{i}]", "Y": dn, **pwr})
         done_n.append(dn)
+    nl.wires.append("done_or")
     nl.cell("sky130_fd_sc_hd__or4_1", {"A": done_n[0], "B": done_n[1], "C": done_n[2], "D": done_n[3],
-                                        "X": "done_n", "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR", "VNB": "VGND"})
-    # Checksum of the S-box outputs: full adder (y0 + y1 + y2), MAJ3 (y1, y2, y3),
-    # AO21 (y0 y1 + y3) and OA21 ((y2 + y3) y0).
+                                        "X": "done_or", "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR", "VNB": "VGND"})
+    # done_n leaves through a Skedl buffer (the clock driver's _1 here; CLK takes the strongest)
+    nl.cell(LIB + "clkbuf_1", {"A": "done_or", "X": "done_n", **pwr})
+    # Checksum of the S-box outputs: full adder y0 + y1 + y2 (SUM = xor3, COUT = maj3: the
+    # library's full adder is these two cells), MAJ3 (y1, y2, y3), AO21 (y0 y1 + y3) and
+    # OA21 ((y2 + y3) y0).
     y = [rails(b) for b in ports["y"]["bits"]]
-    nl.cell(LIB + "fa_1", {"A_T": y[0][0], "A_F": y[0][1], "B_T": y[1][0], "B_F": y[1][1], "CIN_T": y[2][0],
-                           "CIN_F": y[2][1], "CLK": "clk_p", "COUT_T": "cout_t", "COUT_F": "cout_f",
-                           "SUM_T": "sum_t", "SUM_F": "sum_f", **pwr})
+    abc = {"A_T": y[0][0], "A_F": y[0][1], "B_T": y[1][0], "B_F": y[1][1], "C_T": y[2][0], "C_F": y[2][1],
+           "CLK": "clk_p"}
+    nl.cell(LIB + "xor3_1", {**abc, "X_T": "sum_t", "X_F": "sum_f", **pwr})
+    nl.cell(LIB + "maj3_1", {**abc, "X_T": "cout_t", "X_F": "cout_f", **pwr})
     nl.cell(LIB + "a21o_1", {"A1_T": y[0][0], "A1_F": y[0][1], "A2_T": y[1][0], "A2_F": y[1][1], "B1_T": y[3][0],
                              "B1_F": y[3][1], "CLK": "clk_p", "X_T": "ao_t", "X_F": "ao_f", **pwr})
     nl.cell(LIB + "o21a_1", {"A1_T": y[2][0], "A1_F": y[2][1], "A2_T": y[3][0], "A2_F": y[3][1], "B1_T": y[0][0],
@@ -181,9 +209,17 @@ endmodule
 
 
 if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("out")
+    ap.add_argument("--cells", default="", help="library cells (skedl_cells --list): enables _2 drives")
+    a = ap.parse_args()
     mod = map_sbox()
     check_mapping(mod)
-    text = verilog(build(mod))
+    nl = build(mod)
+    nl.use_drive2(set(a.cells.split()))
+    text = verilog(nl)
+    sys.argv[1] = a.out
     tmp = sys.argv[1] + ".tmp"
     open(tmp, "w").write(text)
     os.replace(tmp, sys.argv[1])
