@@ -1,38 +1,43 @@
 * skedl_dr__a21o_2: dual-rail precharged (domino) AO21, drive 2 (AOI21 = rails swapped).
-* CLK low: precharge (D_T, D_F high; X_T, X_F low). CLK high: evaluate,
+* CLK low: precharge (D_T, D_F, FOOT high; X_T, X_F low). CLK high: evaluate,
 * X_T = (A1 & A2) | B1, X_F = !X_T = (A1_F | A2_F) & B1_F.
-* t rail: branch A1_T-A2_T (series) and branch B1_T, each with its own CLK foot.
-* f rail: B1_F on top of N2, then A1_F || A2_F each with its own CLK foot; a dummy nfet (gate
-* VGND) on D_F gives D_F the same two gate edges as D_T. Both rails are 3 devices deep.
+* t rail: branch A1_T-A2_T (series) and branch B1_T.
+* f rail: B1_F on top of N2, then A1_F || A2_F. A dummy nfet (gate VGND, D_F to FOOT) gives D_F
+* the same two gate edges as D_T. Both rails are 3 devices deep.
+* Foot: every branch of both rails ends on one node FOOT, switched by two nfet fingers (W 2 x
+* 0.52, one per half of the mirrored layout) and precharged by two pfets W 0.42 (gate CLK, one
+* per half): charged every precharge and discharged every evaluate whatever the code, so no
+* charge is carried from one code to the next (cells/pending/README.md: four separate floating
+* feet gave NED 15.5 % extracted).
 * Keeper: two pfet_01v8_hvt (W 0.42 L 0.15) in series, gates from the output (reports/keeper.md). Output inverter skewed (Rp = Wp/Wn).
 * Drive 2: every device on an output net is drawn as two parallel fingers of the _1 width
 * (the second finger is the instance with suffix B); LVS merges them. Everything else is _1.
 .subckt skedl_dr__a21o_2 A1_T A1_F A2_T A2_F B1_T B1_F CLK X_T X_F VGND VNB VPB VPWR
 * t rail
-XNF1  FOOT_T1 CLK  VGND    VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XNA2T N1      A2_T FOOT_T1 VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XNA1T D_T     A1_T N1      VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XNB1T D_T     B1_T FOOT_T2 VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XNF2  FOOT_T2 CLK  VGND    VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XNIT  X_T     D_T  VGND    VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNITB  X_T     D_T  VGND    VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPPT  D_T     CLK  VPWR    VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
-XPKT  D_T     X_T  KS_D_T    VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XPKT2 KS_D_T X_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XPIT  X_T     D_T  VPWR    VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
-XPITB  X_T     D_T  VPWR    VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
+XNA2T N1      A2_T  FOOT     VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XNA1T D_T     A1_T  N1       VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XNB1T D_T     B1_T  FOOT     VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XNFT  FOOT    CLK   VGND     VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XPFT  FOOT    CLK   VPWR     VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNIT  X_T     D_T   VGND     VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNITB X_T     D_T   VGND     VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPPT  D_T     CLK   VPWR     VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
+XPKT  D_T     X_T   KS_D_T   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPKT2 KS_D_T  X_T   VPWR     VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPIT  X_T     D_T   VPWR     VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
+XPITB X_T     D_T   VPWR     VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
 * f rail
-XNB1F D_F     B1_F N2      VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XNA1F N2      A1_F FOOT_F1 VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XNF3  FOOT_F1 CLK  VGND    VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XNA2F N2      A2_F FOOT_F2 VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XNF4  FOOT_F2 CLK  VGND    VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XNDF  D_F     VGND VGND    VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XNIF  X_F     D_F  VGND    VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNIFB  X_F     D_F  VGND    VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPPF  D_F     CLK  VPWR    VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
-XPKF  D_F     X_F  KS_D_F    VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XPKF2 KS_D_F X_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XPIF  X_F     D_F  VPWR    VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
-XPIFB  X_F     D_F  VPWR    VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
+XNB1F D_F     B1_F  N2       VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XNA1F N2      A1_F  FOOT     VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XNA2F N2      A2_F  FOOT     VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XNDF  D_F     VGND  FOOT     VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XNFF  FOOT    CLK   VGND     VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XPFF  FOOT    CLK   VPWR     VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNIF  X_F     D_F   VGND     VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNIFB X_F     D_F   VGND     VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPPF  D_F     CLK   VPWR     VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
+XPKF  D_F     X_F   KS_D_F   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPKF2 KS_D_F  X_F   VPWR     VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPIF  X_F     D_F   VPWR     VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
+XPIFB X_F     D_F   VPWR     VPB sky130_fd_pr__pfet_01v8 w=0.52 l=0.15
 .ends

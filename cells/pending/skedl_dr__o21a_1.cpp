@@ -1,7 +1,8 @@
 // skedl_dr__o21a_1: dual-rail precharged OA21 (OAI21 with the output rails swapped).
 // Schematic: cdl/skedl_dr__o21a_1.cdl. By De Morgan the OA21 is the AO21 with every rail
-// renamed t <-> f: the f rail gets the two branches (A1_F-A2_F series || B1_F, a CLK foot
-// each), the t rail B1_T above A1_T || A2_T with the dummy nfet. Same transistors, same wires.
+// renamed t <-> f: the f rail gets the two branches (A1_F-A2_F series || B1_F), the t rail
+// B1_T above A1_T || A2_T with the dummy nfet; every branch ends on the one shared FOOT.
+// Same transistors, same wires. Measured with a21o_1 (see its header).
 #include "a21o.hpp"
 
 namespace skedl::cells {

@@ -32,7 +32,7 @@ def test_precharged_foot_lowers_ned_for_every_cell():
 
 
 def test_variants_rewrite_only_the_feet():
-    text = open(os.path.join(ROOT, "cdl", "skedl_dr__a21o_1.cdl")).read()   # 4 floating feet
+    text = open(os.path.join(ROOT, "cdl", "skedl_dr__mux2_1.cdl")).read()   # 4 floating feet
     assert len(S.floating_feet(text)) == 4
     pre, shared = S.variant(text, "pre"), S.variant(text, "shared")
     assert pre.count("pfet_01v8 ") == text.count("pfet_01v8 ") + 4      # one per foot

@@ -3,27 +3,32 @@
 CMake builds only cells/*.cpp; a description here is kept for the next session and is not
 registered. Each one waits for a named reason:
 
-- skedl_dr__a21o_1.cpp, skedl_dr__o21a_1.cpp (+ a21o.hpp): keeper redrawn as the 2-device
-  stack; 18 sites; DRC 0 (row, mirrored), abut 0, LVS match, X 0.19 % / D 0.02 % balance, 65/65
-  vectors, ff glitch spec met; but NED after extraction is 15.5 % (schematic 11.3 %) > 10 %.
-  Circuit fix found, layout not yet redrawn (the CDLs in cdl/ still describe this layout).
-  Measured on this layout's extraction with the fix applied to the netlist (feet renamed/pfets
-  added, no extra wiring), tt / ss / ff, 65/65 vectors each, ff glitch spec met:
-    * all four CLK feet joined into one foot node, no precharge device: NED 7.96 / 9.05 / 9.43 %
-      (a21o), 8.11 / 9.07 / 8.43 % (o21a); schematic 7.77 % / 8.95 % (one CLK nfet W 1.04).
-      Any partial join (per rail, pairs, three feet) stays at 10.3-21.9 %: a foot shared by every
-      branch is recharged from the precharging D through whichever branch the code holds on in
-      the hold window, so it starts each cycle equal. Sensitive to foot wiring: +1 fF on the
-      foot gives 8.6 % tt, 10.7 % ff.
-    * that shared foot precharged (pfet_01v8 W 0.42, gate CLK, source VPWR): 7.78 / 6.84 % tt.
-    * best: precharge the B1 foot of the two-branch rail (FT2: D_T-B1_T-foot) and the joined
-      feet of the B1-on-top rail (FF1 = FF2), leave the series-stack foot (FT1) floating: 2 pfets,
-      NED 6.09 % tt, 6.16 % ss, 6.02 % ff for both cells. Precharging all four feet: 7.72 / 6.69 %;
-      precharging N1 or N2 as well makes it worse (9.2-10.6 %: they then swing the full VDD).
-  What blocks the redraw: every foot sits under a dense pad row A (pads at 480 nm pitch,
-  li.3 leaves no li vertical between them) and under met1 Tn (D_T on the t side, N2 on the f side),
-  so no foot reaches the pmos row or another foot without reordering the chains (e.g. the foot
-  on the axis, shared by both halves) or moving pads to row B.
+- skedl_dr__a21o_1.cpp, skedl_dr__o21a_1.cpp (+ a21o.hpp): REDRAWN (h_a21o2, 2026-12-16) with
+  the shared precharged foot; everything measured clean except router access (why still here).
+  Circuit (cdl/skedl_dr__a21o_1/_2, o21a_1/_2 updated consistently, _2 = doubled inverter): all
+  branches of both rails on one FOOT; two CLK nfets W 0.52 (one per half) and two FOOT
+  precharge pfets W 0.42 (XPFT/XPFF, one per half: the mirror draws one per half); the f dummy
+  (gate VGND) now runs D_F -> FOOT (layout: it sits between D_F and FOOT'). Schematic NED tt/
+  ss/ff: a21o 6.99/6.55/7.19 %, o21a 7.74/7.31/8.03 %, _2 6.26 / 6.89 % tt; 65/65 vectors,
+  ff glitch met, all four CDLs. (One pfet instead of two: 7.01 %; dummy to VGND: 7.11 %.)
+  reports/foot_study.* regenerated; tests/family/test_foot_study.py now takes mux2_1 (4
+  floating feet) as its rewrite example, since a21o has none left.
+  Layout (18 sites, floorplan in the a21o_1 header): nmos VGND(0) | CLK | FOOT | g2 | N | g3 |
+  D | g4 | FOOT' [| g5 | N2' f only]; FOOT on met1 L1 across the axis, N2 on Ln (f), D on L2,
+  X -> keeper on L3. Measured on extraction with the files moved into cells/: Magic DRC 0
+  (row, row_MX, self_MY_left/right), abut 0, LVS match (both), D_T/D_F 0.02 %, X 0.33 %
+  (tests/cells 8/8), 65/65 vectors tt/ss/ff, NED a21o 6.55 / 6.07 / 6.71 %, o21a 5.68 /
+  5.01 / 6.03 % (tt/ss/ff), ff glitch spec met, tests/proofs -k "a21o or o21a" 4/4.
+  Open: router access. Pins are the bare row-A pad li. L1 (FOOT, |x| <= 2440) blocks landings at
+  y 0.85/1.19 over the pull-down; L2 (D, from x 1470 / 1325 t) blocks 1.53 beyond it; L3 (X,
+  from 1945) blocks 1.87. Plan worked out on paper (not drawn): go to 19 sites (axis on a grid
+  column: CLK lands at (0, 1.53) on the axis pad as mux2); move PP outward (pmos D 1615 | PP 1830
+  as a split column with g4 | VPWR 2045 | keeper 2340/2700 | VPWR 3370 | inv | X) so no pmos stub
+  sits between 580 and 1490; then g2 lands at (920, 1.53) (li band 710..1005) and g3 at (920,
+  2.21) (li climb at 1190..1360, band 835..1360); X at grid 3680/4140 re-checked. Still
+  unsolved: B1_T (g4 pad 1955): the D li vertical (1530..1700) and the pmos VPWR stub next to
+  PP block 1840/2300 at 1.87; needs D's pmos contact moved off x 1615 (nmos D li only up to
+  L2, pmos D li down to L2 as in mux2) or the g4 pad moved. Re-tune kDtExt after any change.
 - skedl_dr__fa_1 (no layout yet; h_fa session 2026-12-16 ran out of time after the circuit
   and floorplan work below). Circuit settled at schematic level (cdl/skedl_dr__fa_1.cdl,
   _2.cdl updated consistently): every CLK foot precharged (XPF1..8, pfet W 0.42) and NX, NY
