@@ -1,4 +1,6 @@
 * skedl_dr__fa_1: dual-rail precharged (domino) full adder, drive 1: one cell, COUT and SUM pairs.
+* Layout: realised as two library cells, skedl_dr__xor3_1 (SUM) + skedl_dr__maj3_1 (COUT); a one-cell
+* layout exceeds the latch-up tap reach (LU.2/LU.3, cells/pending/README.md). Schematic reference only.
 * CLK low: precharge (all dynamic and internal nodes high; COUT_*, SUM_* low). CLK high:
 * evaluate, COUT_T = MAJ(A, B, CIN), SUM_T = A ^ B ^ CIN, COUT_F/SUM_F their complements.
 * COUT: the MAJ3 network of skedl_dr__maj3_1 (three 2-high branches per rail, bottom inputs

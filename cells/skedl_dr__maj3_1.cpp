@@ -35,7 +35,10 @@
 // Measured (2026-12, extraction): 31 sites; DRC 0 (row, row_MX, self_MY), abut 0, LVS match;
 // X/D t-f mismatch 0.00 %; 65/65 vectors at tt/ss/ff; NED 5.23 % tt, 5.53 % ss, 4.75 % ff;
 // ff glitch spec met.
-#include "cells.hpp"
+// build_maj3_layout(drive = 2) draws skedl_dr__maj3_2 (32 sites, second inverter finger, pins
+// re-planned for the shifted grid; cells/skedl_dr__maj3_2.cpp); drive = 1 is exactly this cell.
+#include "maj3.hpp"
+#include "skedl/error.hpp"
 #include "skedl/place.hpp"
 #include "skedl/xchain.hpp"
 
@@ -70,10 +73,22 @@ constexpr Coord kPadInv = 5930;   // inverter pad, jogged left of X (li.3)
 constexpr Coord kPadKeep = 5625;  // keeper pad between the fingers
 constexpr Coord kPadClk = 920;    // CLK licon pads in the bar (grid x 920 on the right)
 constexpr Coord kClkEnd = kPpt + 75;  // CLK poly bar end (PPT gate edge); keeper bar at 5320 (poly.2)
-constexpr Coord kW = 31 * kSite;
+// Drive 2 (maj3_2): the output inverter's second finger at kX2 = kX + 215 (l/2 75 + licon.11 55
+// + licon/2 85: kX becomes the shared middle contact), its rail contact at kEnd2 = kX2 + 215,
+// diffusion end kEnd2 + 85 + licon.5a 40 = 7085, 275 from the half's edge at 32 sites
+// (diff/tap.3 270 between abutted cells needs 135).
+constexpr Coord kX2 = kX + 215, kEnd2 = kX2 + 215;
+// Drive 2 pin extensions (x ends, half coords): CLK li from 605 (full mcon at 690; li.3 260 to
+// the FOOT vertical at 345), X li to 6755 (full mcon at 6670; 120 from the rail stub at 6875 in
+// x but 495 above its top, li.3).
+constexpr struct { Coord clk_x0 = 605, x_x1 = 6755; } kD2P;
+}  // namespace
 
-void build(Library& lib) {
-  Cell& c = lib.new_cell("skedl_dr__maj3_1");
+void build_maj3_layout(Library& lib, const std::string& name, int drive) {
+  if (drive != 1 && drive != 2) throw GeometryError("maj3 layout: drive must be 1 or 2");
+  const bool d2 = drive == 2;
+  const Coord kW = (d2 ? 32 : 31) * kSite;
+  Cell& c = lib.new_cell(name);
   const Coord axis = kW / 2;
   Half right(c, axis, +1), left(c, axis, -1);
 
@@ -81,11 +96,17 @@ void build(Library& lib) {
                        {kGa1, kWn}, {kGb2, kWn}, {kGa2, kWn}},
                       {{kF3}, {kVg, true}, {kF2}, {kCT2}, {kD2}, {kCT3}, {kF1}, {kCT1}, {kD}},
                       false};
-  const XChain n_inv{{{kInv, kWinvN}}, {{kVgInv, true}, {kX}}, false};
+  XChain n_inv{{{kInv, kWinvN}}, {{kVgInv, true}, {kX}}, false};
   const XChain p_foot{{{kClk1, kWpreN}}, {{kF3}, {kVg, true}}, false};
   const XChain p_ct{{{kPg1, kWpreN}, {kPg2, kWpreN}}, {{kCT2}, {kVp2, true}, {kCT3p}}, false};
-  const XChain p_out{{{kGa2, kWpreN}, {kPpt, kWpre}, {kK1, kWkeep}, {kK2, kWkeep}, {kInv, kWinvP}},
-                     {{kCT1}, {kVpP3, true}, {kD}, {kNone}, {kVpP3b, true}, {kX}}, false};
+  XChain p_out{{{kGa2, kWpreN}, {kPpt, kWpre}, {kK1, kWkeep}, {kK2, kWkeep}, {kInv, kWinvP}},
+               {{kCT1}, {kVpP3, true}, {kD}, {kNone}, {kVpP3b, true}, {kX}}, false};
+  if (d2) {  // second inverter finger: X shared in the middle, rail at the outer end
+    n_inv.gates.push_back({kX2, kWinvN});
+    n_inv.regions.push_back({kEnd2, true});
+    p_out.gates.push_back({kX2, kWinvP});
+    p_out.regions.push_back({kEnd2, true});
+  }
   const Coord n_top = kNBottom + kWn, n_inv_top = kNBottom + kWinvN;
   const Coord p_pre_bot = kPTop - kWpreN, p_bot = kPTop - kWpre, p_keep_bot = kPTop - kWkeep;
 
@@ -133,6 +154,10 @@ void build(Library& lib) {
     pad(*h, kPadInv, kRowA);
     h->rect("poly", kPadInv - 135, pad_y0(kRowA), kInv + 75, pad_y1(kRowA));
     poly_v(*h, kInv, 150, n_inv_top, p_bot);
+    if (d2) {  // second finger: nmos to pmos, joined to the first finger's gate in row A
+      poly_v(*h, kX2, 150, n_inv_top, p_bot);
+      h->rect("poly", kInv, pad_y0(kRowA), kX2 + 75, pad_y1(kRowA));
+    }
     // Keeper gates (X): bar in row B under both fingers, pad, li up to Lp, Lp to X.
     h->rect("poly", kK1 - 75, pad_y0(kRowB), kK2 + 75, pad_y1(kRowB));
     poly_v(*h, kK1, 150, pad_y1(kRowB), p_keep_bot);
@@ -143,6 +168,14 @@ void build(Library& lib) {
     // X vertical and pin (grid x 6440).
     h->li(kX - 85, stub_y0(true), kX + 85, stub_y1(false));
     h->li(kX - 175, pad_y0(kRowA), kX + 85, pad_y1(kRowA));
+    if (d2) {  // router landings on the 32-site grid (half coords = 230 + 460 k; see maj3_2.cpp)
+      h->li(kD2P.clk_x0, 1445, kPadClk + 85, 1615);              // CLK: left to (690, 1.53)
+      h->li(kPc1 - 85, 1960, kPc1 + 85, 2295);                   // C: up to (1150, 2.21)
+      h->li(1065, 2125, kPc1 + 85, 2295);
+      h->li(3365, 2125, 3595, 2295);                             // B: left to (3450, 2.21)
+      h->li(4685, 765, 4870, 935);                               // A: right to (4830, 0.85)
+      h->li(kX + 85, 1105, kD2P.x_x1, 1275);                     // X: right to (6670, 1.19)
+    }
   }
 
   c.add_label({"D_T", layer("li1"), left.abs(kD - 85, 1480, kD + 85, 1650)});
@@ -154,18 +187,30 @@ void build(Library& lib) {
     c.add_pin({n, layer("li1"), r, d, u, false});
   };
   for (auto [h, s] : {std::pair{&left, std::string("_T")}, {&right, std::string("_F")}}) {
+    if (d2) {  // labels on the drive-2 landings (see skedl_dr__maj3_2.cpp)
+      pin("A" + s, h->abs(4700, 765, 4870, 935), PinDir::Input);
+      pin("B" + s, h->abs(3365, 2125, 3535, 2295), PinDir::Input);
+      pin("C" + s, h->abs(1065, 2125, kPc1 + 85, 2295), PinDir::Input);
+      pin("X" + s, h->abs(6585, 1105, kD2P.x_x1, 1275), PinDir::Output);
+      continue;
+    }
     pin("A" + s, h->abs(kPa2 - 85, 765, 4685, pad_y1(kRowA) + 5), PinDir::Input);
     pin("B" + s, h->abs(3595, 2040, kPb2 + 85, 2300), PinDir::Input);
     pin("C" + s, h->abs(kPc1 - 85, pad_y0(kRowA), kPc1 + 85, 1960), PinDir::Input);
     pin("X" + s, h->abs(kX - 175, pad_y0(kRowA), kX + 85, pad_y1(kRowA)), PinDir::Output);
   }
-  pin("CLK", right.abs(kPadClk - 85, 1445, kPadClk + 85, pad_y1(kRowB) + 5), PinDir::Input, PinUse::Clock);
+  if (d2)
+    pin("CLK", right.abs(kD2P.clk_x0, 1445, kPadClk + 85, 1615), PinDir::Input, PinUse::Clock);
+  else
+    pin("CLK", right.abs(kPadClk - 85, 1445, kPadClk + 85, pad_y1(kRowB) + 5), PinDir::Input, PinUse::Clock);
   c.add_pin({"VGND", layer("met1"), {0, -240, kW, 240}, PinDir::InOut, PinUse::Ground, true});
   c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
   c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
   c.add_pin({"VPWR", layer("met1"), {0, 2480, kW, 2960}, PinDir::InOut, PinUse::Power, true});
 }
 
-const Register reg({"skedl_dr__maj3_1", [](Library& lib, const Faults&) { build(lib); }, {}});
+namespace {
+const Register reg({"skedl_dr__maj3_1",
+                    [](Library& lib, const Faults&) { build_maj3_layout(lib, "skedl_dr__maj3_1", 1); }, {}});
 }  // namespace
 }  // namespace skedl::cells

@@ -19,7 +19,10 @@
 //  landing keeps met1.2 to every line: y = 1.36 um (kPinLandingY, between L1 and U1) for A_T,
 //  A_F, CLK (x = +-0.23 um) and B_F (x = 1.38 um, left of L2's start), y = 1.70 um for B_T
 //  (between L2 and U2); X_T/X_F land at y = 1.19 um past L2's end.
-#include "cells.hpp"
+//  build_xor2_layout(drive = 2) draws skedl_dr__xor2_2 (18 sites, second inverter finger);
+//  drive = 1 is exactly this cell.
+#include "xor2.hpp"
+#include "skedl/error.hpp"
 #include "skedl/place.hpp"
 #include "skedl/xchain.hpp"
 
@@ -50,20 +53,35 @@ constexpr Coord kPadA = 690, kPadBt = 2310, kPadKeep = 2650, kPadInv = 3010, kPa
 constexpr Coord kPinBf = 1380;    // B_F landing column (half-grid), li.3 right of the N vertical
 constexpr Coord kBtLandY = 1700;  // B_T landing (met1 half-track): L2 below, U2 (B_T) above
 constexpr Coord kStep = 1460;  // N2's step L1 -> Ln: met1.2 right of N1's Ln end (-kNn)
-constexpr Coord kW = 16 * kSite;
+// Drive 2 (xor2_2): the output inverter's second finger at kX2 = kX + 215 (l/2 75 + licon.11 55
+// + licon/2 85: kX becomes the shared middle contact), its rail contact at kEnd2 = kX2 + 215,
+// diffusion end kEnd2 + 85 + licon.5a 40 = 3905, 235 from the half's edge at 18 sites
+// (diff/tap.3 270 between abutted cells needs 135). Its poly joins the first finger's gate
+// in pad row A (under the X li1, no licon there).
+constexpr Coord kX2 = kX + 215, kEnd2 = kX2 + 215;
+}  // namespace
 
-void build(Library& lib) {
-  Cell& c = lib.new_cell("skedl_dr__xor2_1");
+void build_xor2_layout(Library& lib, const std::string& name, int drive) {
+  if (drive != 1 && drive != 2) throw GeometryError("xor2 layout: drive must be 1 or 2");
+  const bool d2 = drive == 2;
+  const Coord kW = (d2 ? 18 : 16) * kSite;
+  Cell& c = lib.new_cell(name);
   const Coord axis = kW / 2;
   Half right(c, axis, +1), left(c, axis, -1);
 
   const XChain n_main{{{kClk, kWn}, {kA, kWn}, {kBf, kWn}, {kBt, kWn}},
                       {{0, true}, {kNone}, {kNn}, {kD}, {kNo}}, true};
-  const XChain n_out{{{kInv, kWinvN}}, {{kVgnd2, true}, {kX}}, false};
+  XChain n_out{{{kInv, kWinvN}}, {{kVgnd2, true}, {kX}}, false};
   const XChain p_pre{{{kClk, kWpreN}}, {{0, true}, {kNp}}, true};
   // Keeper stack D - K1 - KS (uncontacted, poly.2 210) - K2 - VPWR.
-  const XChain p_out{{{kPpf, kWpre}, {kK1, kWkeep}, {kK2, kWkeep}, {kInv, kWinvP}},
-                     {{kVpwr1, true}, {kD}, {kNone}, {kVpwr2, true}, {kX}}, false};
+  XChain p_out{{{kPpf, kWpre}, {kK1, kWkeep}, {kK2, kWkeep}, {kInv, kWinvP}},
+               {{kVpwr1, true}, {kD}, {kNone}, {kVpwr2, true}, {kX}}, false};
+  if (d2) {  // second inverter finger: X shared in the middle, rail at the outer end
+    n_out.gates.push_back({kX2, kWinvN});
+    n_out.regions.push_back({kEnd2, true});
+    p_out.gates.push_back({kX2, kWinvP});
+    p_out.regions.push_back({kEnd2, true});
+  }
   const Coord n_top = kNBottom + kWn, n_inv_top = kNBottom + kWinvN;
   const Coord p_pre_bot = kPTop - kWpreN, p_bot = kPTop - kWpre, p_keep_bot = kPTop - kWkeep;
   // li1 that a line's mcon lands on reaches the mcon top; pin li1 spans the landing band.
@@ -102,6 +120,10 @@ void build(Library& lib) {
     // Inverter column (nmos + pmos gate, net D), pad in row A reaching line L2.
     poly_v(*h, kInv, 150, n_inv_top, p_bot);
     pad(*h, kPadInv, kRowA);
+    if (d2) {  // second finger: nmos to pmos, joined to the first finger's gate in row A
+      poly_v(*h, kX2, 150, n_inv_top, p_bot);
+      h->rect("poly", kInv, pad_y0(kRowA), kX2 + 75, pad_y1(kRowA));
+    }
     h->li(kPadInv - 85, pad_y0(kRowA), kPadInv + 85, mcon_top(kL2));
     // li verticals: N (nmos-pmos), D (nmos-pmos), X; X pin over the grid.
     h->li(kNn - 85, stub_y0(true), kNn + 85, stub_y1(false));
@@ -142,6 +164,8 @@ void build(Library& lib) {
   c.add_pin({"VPWR", layer("met1"), {0, 2480, kW, 2960}, PinDir::InOut, PinUse::Power, true});
 }
 
-const Register reg({"skedl_dr__xor2_1", [](Library& lib, const Faults&) { build(lib); }, {}});
+namespace {
+const Register reg({"skedl_dr__xor2_1",
+                    [](Library& lib, const Faults&) { build_xor2_layout(lib, "skedl_dr__xor2_1", 1); }, {}});
 }  // namespace
 }  // namespace skedl::cells

@@ -19,6 +19,7 @@ FUNCTIONS = {
     "skedl_dr__xor2_1": (("A", "B"), ("X",), lambda a, b: (a ^ b,)),
     "skedl_dr__mux2_1": (("A0", "A1", "S"), ("X",), lambda a0, a1, s: (a1 if s else a0,)),
     "skedl_dr__maj3_1": (("A", "B", "C"), ("X",), lambda a, b, c: ((a & b) | (b & c) | (a & c),)),
+    "skedl_dr__xor3_1": (("A", "B", "C"), ("X",), lambda a, b, c: (a ^ b ^ c,)),
     "skedl_dr__fa_1": (("A", "B", "CIN"), ("COUT", "SUM"),
                        lambda a, b, c: ((a & b) | (b & c) | (a & c), a ^ b ^ c)),
 }

@@ -1,30 +1,32 @@
-// skedl_dr__fa_1 -- PENDING (cells/pending, not registered). h_fa3 2026-12-16: the complete SUM
-// block (XOR3 tree, both A islands, both SUM output stages, CLK, pins); no COUT network. The
-// one-cell FA cannot pass the self-mirrored DRC context (see cells/pending/README.md, fa entry:
-// LU.2/LU.3 15 um to a tap; this block alone is 32 sites = 14.72 um), so this drawing is meant
-// to become the SUM cell of a split (skedl_dr__xor3_1). Checked as skedl_dr__fa_1 against the SUM
-// part of cdl/skedl_dr__fa_1.cdl (ports A_T A_F B_T B_F CIN_T CIN_F CLK SUM_T SUM_F VGND VNB
-// VPB VPWR): DRC 0 (row, row_MX, self_MY_*), abut 0, LVS match, DS 0.01 %, SUM 0.07 %, 65/65 at
-// tt/ss/ff, NED 4.46/4.34/4.62 %, ff glitch spec met. Open: B_T/B_F/CIN_T/CIN_F pin access.
+// skedl_dr__xor3_1 -- dual-rail precharged XOR3 = the SUM half of the full adder (the carry is
+// skedl_dr__maj3_1). Drawn by h_fa3 as the SUM block of the one-cell FA, split out by h_xor3: a
+// one-cell FA (SUM 32 sites + COUT) cannot pass the self-mirrored DRC context (LU.2/LU.3, 15 um
+// to a tap; cells carry no taps, 32 sites = 14.72 um is the widest that passes; see
+// cells/pending/README.md, fa entry). Pins renamed from the FA (CIN -> C, SUM -> X, DS -> D).
+// Checked against cdl/skedl_dr__xor3_1.cdl: DRC 0 (row, row_MX, self_MY_left/right), abut 0,
+// LVS "Circuits match uniquely", extracted X 0.07 %, D 0.01 %, 65/65 at tt/ss/ff, NED
+// 4.46/4.34/4.62 %, ff glitch spec met. Inputs (not balance-tested): A 0.09 %, B 23 %, C 6.2 %.
 // Right half = f rail, left = mirror (t rail). Half coordinates, nm from the axis (32 sites).
-//  nmos: NX(0) | B_T 340 | NB 790 | B_F 1130 | NY 1470 | CIN_F 1810 | DS_F 2330 | CIN_T 2670 | NX' 3010
-//        || VGND 3530 | CLK 3745 | FOOT 3960 | A_F 4175 | NB'' 4390 || VGND 6640 | inv 6855 | SUM 7070
+//  nmos: NX(0) | B_T 340 | NB 790 | B_F 1130 | NY 1470 | C_F 1810 | D_F 2330 | C_T 2670 | NX' 3010
+//        || VGND 3530 | CLK 3745 | FOOT 3960 | A_F 4175 | NB'' 4390 || VGND 6640 | inv 6855 | X 7070
 //  pmos: NY axis region (+-1470) | CLK 1685 | VPWR 1900 | CLK 2215 (PPS, 0.52: poly.7 250 on its
 //        VPWR side beyond the 0.42 step) | DS 2430 (li jog from the nmos DS vertical at 2330)
 //        || NX' 3100 (li jog from 3010) | CLK 3315 | VPWR 3530 | CLK 3745 (through, XPF) | FOOT 3960
-//        || VPWR 4740 | CLK 4955 | NB 5170 || DS'' 5690 | K1 5985 | KS | K2 6345 | VPWR 6560 | inv 6855 | SUM 7070
+//        || VPWR 4740 | CLK 4955 | NB 5170 || DS'' 5690 | K1 5985 | KS | K2 6345 | VPWR 6560 | inv 6855 | X 7070
 //  CLK: one poly bar in pad row B from the axis to 5030 (every CLK gate); licon pads at 0 and +-3450.
 //  met1: Ln NX' return (-3010..3010), L1 B_T (-1130..340) + NB (right, 790..5170) + DS_T (left,
-//        1850..5690), L2 CIN_T (-1810..2670), L3 CIN_F (-2670..1810), Lp B_F (-340..1130) + NA
+//        1850..5690), L2 C_T (-1810..2670), L3 C_F (-2670..1810), Lp B_F (-340..1130) + NA
 //        (left, 790..5170) + DS_F (right, 2330..5690). DS_T's L1 starts 480 inward of DS: Lp runs
 //        140 from the VPWR rail, so equal lengths gave DS 6.4 %; the extension gives 0.01 %.
-//  Keeper gates -> SUM on li in row B (no met1). Inverter pad row A at 6600, li from DS''.
+//  Keeper gates -> X on li in row B (no met1). Inverter pad row A at 6600, li from DS''.
 //  Line-end spacing on one line: mcon centres >= 430 (met1.5 60 + 85 + met1.2 140 + 85 + 60).
 // Router access (grid x = 0.23 + 0.46k um, y = 0.17 + 0.34k um; landing mcon + met1 0.29 x 0.23
 // keeps met1.2 0.14 from every internal met1), half coords: A at (4830, 1.53): L2/L3 end by 2815,
 // L1/Lp pass 0.27 below/0.465 above the landing; CLK at (3450, 1.53): L2/L3 absent beyond 2815;
-// SUM at (7130, 1.19): no met1 beyond 5835. B_T, B_F, CIN_T, CIN_F: NO landing yet (every line
-// passes over their pads; see the README).
+// X at (7130, 1.19): no met1 beyond 5835. B_T, B_F, C_T, C_F: NO landing (OPEN): their li lies
+// where all five lines run (|x| < 2815); met1-free grid points exist only at y 1.53 for
+// 3100 < |x| < 5835, at y 2.21 x 1610 (right, Lp gap), and in the output stage, and none of them
+// can be reached in li (NX', FOOT, NB'', NB/NA, DS'' verticals; pmos stubs). See the README.
 #include "cells.hpp"
 #include "skedl/place.hpp"
 #include "skedl/xchain.hpp"
@@ -52,7 +54,7 @@ constexpr Coord kClkPin = 3450;
 constexpr Coord kW = 32 * kSite;
 
 void build(Library& lib) {
-  Cell& c = lib.new_cell("skedl_dr__fa_1");
+  Cell& c = lib.new_cell("skedl_dr__xor3_1");
   const Coord axis = kW / 2;
   Half right(c, axis, +1), left(c, axis, -1);
   const XChain n_sum{{{kBt, kWn}, {kBf, kWn}, {kCf, kWn}, {kCt, kWn}},
@@ -136,26 +138,26 @@ void build(Library& lib) {
   right.rect("licon1", -85, 1560, 85, 1730);
   right.li(-85, pad_y0(kRowB), 85, pad_y1(kRowB));
 
-  c.add_label({"DS_T", layer("li1"), left.abs(kDS - 85, 1480, kDS + 85, 1650)});
-  c.add_label({"DS_F", layer("li1"), right.abs(kDS - 85, 1480, kDS + 85, 1650)});
+  c.add_label({"D_T", layer("li1"), left.abs(kDS - 85, 1480, kDS + 85, 1650)});
+  c.add_label({"D_F", layer("li1"), right.abs(kDS - 85, 1480, kDS + 85, 1650)});
   draw_frame(c, kW, {{kK1 - 75, kK2 + 75}});
   auto pin = [&](const std::string& n, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
     c.add_pin({n, layer("li1"), r, d, u, false});
   };
   for (auto [h, s] : {std::pair{&left, std::string("_T")}, {&right, std::string("_F")}}) {
     pin("A" + s, h->abs(kPadA - 85, pad_y0(kRowA), kPadA + 185, 1620), PinDir::Input);
-    pin("SUM" + s, h->abs(kX - 85, 1030, kX + 145, 1280), PinDir::Output);
+    pin("X" + s, h->abs(kX - 85, 1030, kX + 145, 1280), PinDir::Output);
   }
   pin("B_T", right.abs(kBt - 85, 780, kBt + 85, pad_y1(kRowA)), PinDir::Input);
   pin("B_F", right.abs(kBf - 85, pad_y0(kRowA), kBf + 85, pad_y1(kRowA)), PinDir::Input);
-  pin("CIN_T", right.abs(kCt - 85, pad_y0(kRowA), kCt + 85, pad_y1(kRowA)), PinDir::Input);
-  pin("CIN_F", right.abs(kCf - 85, pad_y0(kRowA), kCf + 85, pad_y1(kRowA)), PinDir::Input);
+  pin("C_T", right.abs(kCt - 85, pad_y0(kRowA), kCt + 85, pad_y1(kRowA)), PinDir::Input);
+  pin("C_F", right.abs(kCf - 85, pad_y0(kRowA), kCf + 85, pad_y1(kRowA)), PinDir::Input);
   pin("CLK", right.abs(kClkPin - 85, 1445, kClkPin + 85, pad_y1(kRowB) + 5), PinDir::Input, PinUse::Clock);
   c.add_pin({"VGND", layer("met1"), {0, -240, kW, 240}, PinDir::InOut, PinUse::Ground, true});
   c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
   c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
   c.add_pin({"VPWR", layer("met1"), {0, 2480, kW, 2960}, PinDir::InOut, PinUse::Power, true});
 }
-const Register reg({"skedl_dr__fa_1", [](Library& lib, const Faults&) { build(lib); }, {}});
+const Register reg({"skedl_dr__xor3_1", [](Library& lib, const Faults&) { build(lib); }, {}});
 }  // namespace
 }  // namespace skedl::cells

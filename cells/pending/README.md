@@ -3,6 +3,9 @@
 CMake builds only cells/*.cpp; a description here is kept for the next session and is not
 registered. Each one waits for a named reason:
 
+- skedl_dr__xor3_1.cpp (the full adder's SUM; carry = maj3): every check clean except router
+  access on B_T/B_F/C_T/C_F (no met1-free landing; see the h_xor3 notes in the fa entry below).
+
 - skedl_dr__a21o_1.cpp, skedl_dr__o21a_1.cpp (+ a21o.hpp): REDRAWN (h_a21o2, 2026-12-16) with
   the shared precharged foot; everything measured clean except router access (why still here).
   Circuit (cdl/skedl_dr__a21o_1/_2, o21a_1/_2 updated consistently, _2 = doubled inverter): all
@@ -29,7 +32,7 @@ registered. Each one waits for a named reason:
   unsolved: B1_T (g4 pad 1955): the D li vertical (1530..1700) and the pmos VPWR stub next to
   PP block 1840/2300 at 1.87; needs D's pmos contact moved off x 1615 (nmos D li only up to
   L2, pmos D li down to L2 as in mux2) or the g4 pad moved. Re-tune kDtExt after any change.
-- skedl_dr__fa_1 (no layout yet; h_fa session 2026-12-16 ran out of time after the circuit
+- skedl_dr__fa_1 (split into xor3 + maj3, see h_xor3 at the end; earlier history: h_fa session 2026-12-16 ran out of time after the circuit
   and floorplan work below). Circuit settled at schematic level (cdl/skedl_dr__fa_1.cdl,
   _2.cdl updated consistently): every CLK foot precharged (XPF1..8, pfet W 0.42) and NX, NY
   precharged by two pfets each (XPP9B, XPP10B: NX/NY map to themselves under the mirror, so a
@@ -141,3 +144,37 @@ registered. Each one waits for a named reason:
     FOOT_T/FOOT_F, so adopt one of the two. (3) Drop skedl_dr__fa_1 (and _2) from cdl/ and
     char/functions.py, or define fa as a two-cell macro in the flow; A/B/CIN fan out to both cells
     at the router level (input capacitance of each rail doubles versus the shared-input one-cell).
+  h_xor3 (2026-12-16): SPLIT DONE for SUM. The SUM block is now the library cell
+  cells/skedl_dr__xor3_1.cpp (this directory's skedl_dr__fa_1.cpp moved/renamed: CIN -> C,
+  SUM -> X, DS labels -> D_T/D_F), cdl/skedl_dr__xor3_1.cdl and _2.cdl (hand-written from the SUM
+  part of the fa CDL; _2 = second inverter finger, no _2 layout yet, like maj3_2), char/functions.py
+  entry. Measured on the extraction: DRC 0 (row, row_MX, self_MY_left/right), abut 0 (12 contexts),
+  LVS "Circuits match uniquely", X 0.07 %, D 0.01 %, 65/65 tt/ss/ff, NED 4.46/4.34/4.62 %, ff glitch
+  spec met; CDL function 0 failures for _1 and _2 (family_bench bench, xor3 patched in for the run).
+  What remains:
+  * OPEN, B_T/B_F/C_T/C_F router access (not fixed). Met1-free landing grid points of the current
+    drawing (half coords): y 1.53 for 3450 <= |x| <= 5750 (both halves), y 2.21 only at x +1610,
+    y 0.51..1.87 only in the output stages (|x| >= 5750/6210). Inside |x| < 2815 every landing y needs
+    two lines absent (1.53: L2+L3; 1.19: L1+L2; 0.85/0.51: Ln+L1; 1.87: L3+Lp; 2.21: Lp) and all five
+    lines run there. B nets cannot leave the tree on metal (L1 blocked by NB right / DS_T left, Lp
+    by DS_F right / NA left); C nets can leave on L2/L3 but the only met1-free points beyond
+    (y 1.53) sit right above/below their own line and need a horizontal li jog of >= 430 nm
+    (line-end to pad), which every li column in 3095..5835 blocks (NX' 3010, CLK pad 3450, FOOT 3960,
+    NB'' 4390, A pad 4730, NB/NA 5170, DS'' 5690 at ~430 pitch). (1610, 2.21) lies in a 260 nm li gap
+    (NY vertical 1470 / VPWR 1900; li.3 needs 510).
+    Ideas checked on paper, none drawn: (a) a poly route from the C gate in row A to a licon pad in
+    the 3265..3705 li pocket (x 3450, CLK pad moved to the other half): misses poly.2 to the island
+    CLK column (3745) and li.3 to NX' by 25 nm; would need the island shifted ~30 nm outward, and
+    gives one net per half while CLK then needs a new landing (e.g. a row-B pad at -5290 on an
+    extended bar, after shortening the left NA vertical to 2110+, NA is on Lp there). (b) DS_F on
+    L3 right / DS_T on L2 left (both free at |x| = 2330) frees Lp right and L1 left beyond 1275,
+    but the freed grid points (y 2.21 right, 0.51/0.85 left) again have no li column, and A loses
+    its y 1.53 landings (L2/L3 then carry DS). (c) internal met2 for the C lines. Likely needs a
+    re-planned track assignment; the 32-site LU limit leaves no width to add.
+  * Inputs unbalanced (not tested): B 23 %, C 6.2 %, A 0.09 %.
+  * char/family_bench.py has no "xor3" entry, so tests/family/test_functional.py does not run the
+    xor3 CDL (adding it touches char/family.py / keeper.py kit mappings and the family reports).
+  * fa: cdl/skedl_dr__fa_{1,2}.cdl and the FUNCTIONS/family_bench fa entries are kept (the block
+    generator block/gen_sbox.py and reports/family.md still use skedl_dr__fa_1); the fa is
+    realised as maj3 + xor3 (verify/report_cells.py already counts it so). maj3's merged foot
+    vs the fa CDL's per-foot pfets: still to be reconciled if fa stays as a schematic.
