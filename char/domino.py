@@ -66,6 +66,8 @@ class DominoBench:
         return float(np.clip(ramp / 20, 2e-12, 10e-12))
 
     def run(self, waves, load, tstop, tmax, vector):
+        # stop on a 10 ps grid: ngspice can fail on a last step a hair before an odd stop time
+        tstop = float(np.ceil(tstop / 10e-12 - 1e-9) * 10e-12)
         caps = {f"c{o.lower()}": load for o in self.outputs}
         nodes = [o.lower() for o in self.outputs] + [p.lower() for p in self.inputs] + ["i(vdd)"]
         nodes += [f"i(v{p.lower()})" for p in self.inputs]

@@ -6,32 +6,20 @@ registered. Each one waits for a named reason:
 - skedl_dr__xor3_1.cpp (the full adder's SUM; carry = maj3): every check clean except router
   access on B_T/B_F/C_T/C_F (no met1-free landing; see the h_xor3 notes in the fa entry below).
 
-- skedl_dr__a21o_1.cpp, skedl_dr__o21a_1.cpp (+ a21o.hpp): REDRAWN (h_a21o2, 2026-12-16) with
-  the shared precharged foot; everything measured clean except router access (why still here).
-  Circuit (cdl/skedl_dr__a21o_1/_2, o21a_1/_2 updated consistently, _2 = doubled inverter): all
-  branches of both rails on one FOOT; two CLK nfets W 0.52 (one per half) and two FOOT
-  precharge pfets W 0.42 (XPFT/XPFF, one per half: the mirror draws one per half); the f dummy
-  (gate VGND) now runs D_F -> FOOT (layout: it sits between D_F and FOOT'). Schematic NED tt/
-  ss/ff: a21o 6.99/6.55/7.19 %, o21a 7.74/7.31/8.03 %, _2 6.26 / 6.89 % tt; 65/65 vectors,
-  ff glitch met, all four CDLs. (One pfet instead of two: 7.01 %; dummy to VGND: 7.11 %.)
-  reports/foot_study.* regenerated; tests/family/test_foot_study.py now takes mux2_1 (4
-  floating feet) as its rewrite example, since a21o has none left.
-  Layout (18 sites, floorplan in the a21o_1 header): nmos VGND(0) | CLK | FOOT | g2 | N | g3 |
-  D | g4 | FOOT' [| g5 | N2' f only]; FOOT on met1 L1 across the axis, N2 on Ln (f), D on L2,
-  X -> keeper on L3. Measured on extraction with the files moved into cells/: Magic DRC 0
-  (row, row_MX, self_MY_left/right), abut 0, LVS match (both), D_T/D_F 0.02 %, X 0.33 %
-  (tests/cells 8/8), 65/65 vectors tt/ss/ff, NED a21o 6.55 / 6.07 / 6.71 %, o21a 5.68 /
-  5.01 / 6.03 % (tt/ss/ff), ff glitch spec met, tests/proofs -k "a21o or o21a" 4/4.
-  Open: router access. Pins are the bare row-A pad li. L1 (FOOT, |x| <= 2440) blocks landings at
-  y 0.85/1.19 over the pull-down; L2 (D, from x 1470 / 1325 t) blocks 1.53 beyond it; L3 (X,
-  from 1945) blocks 1.87. Plan worked out on paper (not drawn): go to 19 sites (axis on a grid
-  column: CLK lands at (0, 1.53) on the axis pad as mux2); move PP outward (pmos D 1615 | PP 1830
-  as a split column with g4 | VPWR 2045 | keeper 2340/2700 | VPWR 3370 | inv | X) so no pmos stub
-  sits between 580 and 1490; then g2 lands at (920, 1.53) (li band 710..1005) and g3 at (920,
-  2.21) (li climb at 1190..1360, band 835..1360); X at grid 3680/4140 re-checked. Still
-  unsolved: B1_T (g4 pad 1955): the D li vertical (1530..1700) and the pmos VPWR stub next to
-  PP block 1840/2300 at 1.87; needs D's pmos contact moved off x 1615 (nmos D li only up to
-  L2, pmos D li down to L2 as in mux2) or the g4 pad moved. Re-tune kDtExt after any change.
+- skedl_dr__a21o_1 / skedl_dr__o21a_1 (+ a21o.hpp): MOVED to cells/ (h_a21o3, 2026-12-16),
+  registered. Router access solved at 18 sites without the 19-site plan: the keeper -> X wire
+  moved from L3 to U2 (keeper pad now at 2990 in row B, its poly bar raised to y 1840..1990),
+  so no met1 lies between L2 (top 1.35) and U2 (bottom 2.015); PP is drawn by hand so its VPWR
+  contact's li takes li.5 sideways (no stub below 2190). Landings (half coords): g2 (920, 1.36),
+  g3 (1150, 1.87), g4/B1_T (2070, 1.70), g5/A2_F (2530, 1.70), X (3910, 0.85), CLK (0, 1.53);
+  the t half carries a VGND-tied copy of A2_F's landing li (X balance). kDtExt 290 -> 215.
+  Measured on extraction: DRC 0 (row, row_MX, self_MY), abut 0, LVS match, D 0.05 %, X 0.13 %,
+  65/65 vectors tt/ss/ff, NED a21o 6.50 / 6.01 / 6.65 %, o21a 5.72 / 5.05 / 6.09 %, ff glitch
+  met; OpenROAD pin_access 36/36 pins (R0/MY/MX/R180) and `make route-trial` 0 violations with
+  every a21o/o21a pin routed (that run needed a temporary Liberty and SDC, kept out of the repo: the committed lib/*.lib lacks most cells and block/constraint.sdc's
+  `get_ports {x[*] k[*]}` stops read_sdc on the trial netlist, whose only input is scalar x).
+  History (h_a21o2): shared precharged FOOT circuit, schematic NED tt a21o 6.99 %, o21a 7.74 %.
+
 - skedl_dr__fa_1 (split into xor3 + maj3, see h_xor3 at the end; earlier history: h_fa session 2026-12-16 ran out of time after the circuit
   and floorplan work below). Circuit settled at schematic level (cdl/skedl_dr__fa_1.cdl,
   _2.cdl updated consistently): every CLK foot precharged (XPF1..8, pfet W 0.42) and NX, NY
