@@ -6,5 +6,6 @@
 #include "cells.hpp"
 
 namespace skedl::cells {
-void build_a21o_layout(Library& lib, const std::string& name, bool dual);
+// f: planted faults ("swap_a1_b1": the A1 and B1 pin names exchanged on both rails).
+void build_a21o_layout(Library& lib, const std::string& name, bool dual, const Faults& f = {});
 }

@@ -88,7 +88,7 @@ constexpr int kSites = 18;
 constexpr Coord kDtExt = 215;
 }  // namespace
 
-void build_a21o_layout(Library& lib, const std::string& name, bool dual) {
+void build_a21o_layout(Library& lib, const std::string& name, bool dual, const Faults& f) {
   Cell& c = lib.new_cell(name);
   auto n = [dual](std::string s) {
     if (dual && s.size() > 2 && s[s.size() - 2] == '_') s.back() = s.back() == 'T' ? 'F' : 'T';
@@ -189,7 +189,10 @@ void build_a21o_layout(Library& lib, const std::string& name, bool dual) {
 
   draw_frame(c, W, {{kK1 - 75, kK2 + 75}});
 
-  auto pin = [&](const std::string& pname, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
+  const bool swap = f.has("swap_a1_b1");  // fault: A1 and B1 pin names exchanged (both rails)
+  auto pin = [&](std::string pname, const Rect& r, PinDir d, PinUse u = PinUse::Signal) {
+    if (swap && (pname.rfind("A1_", 0) == 0 || pname.rfind("B1_", 0) == 0))
+      pname = (pname[0] == 'A' ? "B1_" : "A1_") + pname.substr(3);
     c.add_pin({n(pname), layer("li1"), r, d, u, false});
   };
   // Pin shapes: the landing li (the mcon's li) of each input.
@@ -212,7 +215,7 @@ void build_a21o_layout(Library& lib, const std::string& name, bool dual) {
 
 namespace {
 const Register reg({"skedl_dr__a21o_1",
-                    [](Library& lib, const Faults&) { build_a21o_layout(lib, "skedl_dr__a21o_1", false); },
-                    {}});
+                    [](Library& lib, const Faults& f) { build_a21o_layout(lib, "skedl_dr__a21o_1", false, f); },
+                    {"swap_a1_b1"}});
 }  // namespace
 }  // namespace skedl::cells

@@ -83,3 +83,16 @@ def test_fault_open_keeper_drain_fails_vectors(tmp_path):
 
 def test_fault_keeper_off_fails_noise(tmp_path):
     assert not survives(run_cell(faulty(tmp_path, "keeper_off"), AND2, "ff"), GLITCH_AMP, GLITCH_WIDTH)
+
+
+A21O = "skedl_dr__a21o_1"
+
+
+def test_fault_a21o_swapped_a1_b1_fails_lvs_and_vectors(tmp_path):
+    """Issue 8, fault 3: A1 and B1 of the AO21 exchanged in layout."""
+    subprocess.run([str(CELLS_TOOL), str(tmp_path), "--fault", "swap_a1_b1", A21O], check=True)
+    ok, why = flow.lvs([A21O], tmp_path / "gds", ROOT / "cdl", tmp_path / "lvs")[A21O]
+    assert not ok
+    net = flow.pex([A21O], tmp_path / "gds", ROOT / "cdl", tmp_path / "pex")[A21O]
+    cycles = run_cell(net, A21O, "tt").run()
+    assert any(not c["ok"] for c in cycles)
