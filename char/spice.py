@@ -258,11 +258,20 @@ class Session:
     def run_tran(self, tstop, step, nodes, sources=None, caps=None, vector="tran", tmax=None):
         """Transient: returns {'time': array, node: array, 'i(vdd)': array, ...}."""
         self.set(sources, caps, vector=vector)
-        try:
-            self._do(f"tran {step:.6g} {tstop:.6g} 0 {tmax or step:.6g}", vector)
-            return self._collect(nodes, vector, "time")
-        finally:
-            self.ng.cmd("destroy all")
+        tmax = tmax or step
+        for k in range(3):
+            try:
+                self._do(f"tran {step:.6g} {tstop:.6g} 0 {tmax:.6g}", vector)
+                return self._collect(nodes, vector, "time")
+            except SpiceError as e:
+                # ngspice can stop on "Timestep too small" at the very end of a run in a session
+                # that has run many circuits (the same run alone passes): retry at half the
+                # maximum step; any other failure, or a third one, is reported.
+                if k == 2 or "Timestep too small" not in str(e):
+                    raise
+                tmax /= 2
+            finally:
+                self.ng.cmd("destroy all")
 
     def run_op(self, nodes, sources=None, caps=None, vector="op"):
         """Operating point: {node: float}."""
