@@ -3,9 +3,6 @@
 CMake builds only cells/*.cpp; a description here is kept for the next session and is not
 registered. Each one waits for a named reason:
 
-- skedl_dr__xor3_1.cpp (the full adder's SUM; carry = maj3): every check clean except router
-  access on B_T/B_F/C_T/C_F (no met1-free landing; see the h_xor3 notes in the fa entry below).
-
 - skedl_dr__a21o_1 / skedl_dr__o21a_1 (+ a21o.hpp): MOVED to cells/ (h_a21o3, 2026-12-16),
   registered. Router access solved at 18 sites without the 19-site plan: the keeper -> X wire
   moved from L3 to U2 (keeper pad now at 2990 in row B, its poly bar raised to y 1840..1990),
@@ -140,7 +137,19 @@ registered. Each one waits for a named reason:
   LVS "Circuits match uniquely", X 0.07 %, D 0.01 %, 65/65 tt/ss/ff, NED 4.46/4.34/4.62 %, ff glitch
   spec met; CDL function 0 failures for _1 and _2 (family_bench bench, xor3 patched in for the run).
   What remains:
-  * OPEN, B_T/B_F/C_T/C_F router access (not fixed). Met1-free landing grid points of the current
+  * h_xor3b (2026-12-16): ROUTER ACCESS DONE, cells/skedl_dr__xor3_1.cpp moved into cells/ (the
+    library). Re-plan (full coordinates and landings in the cell header): B_F crosses in li at
+    the pmos level over the uncontacted NY axis diffusion, which frees the fifth track in the
+    middle (B_F lands at y 2.21 on it); C_F moves from L3 to U1 and runs out to an li pin column
+    at left 5290 (lands 1.36, L2 absent there); C_T's pad lands at (right 2670, 1.70) now that
+    nothing runs on L3/U1 past 1955; B_T drops from L1 to Ln past NX' (left 3415) and lands at
+    y 0.51 on an li strip under the left output stage (6210); DS_T moves to L2 (C_T's track
+    beyond its end) and steps to L1 at 3785; DS_F's Lp starts inward (1640) for balance. Measured:
+    DRC 0 in all four contexts, abut 0, LVS match, X 0.69 %, D 0.19 %, 65/65 tt/ss/ff, NED
+    4.33/4.19/4.80 %, ff glitch spec met. OpenROAD (ORFS, block/config.mk, a temporary Liberty
+    entry): ten xor3 instances in N/FS/FN/S, stdCellPinNoAp 0, detailed route 0 violations.
+    The history below is kept for reference.
+  * (was) OPEN, B_T/B_F/C_T/C_F router access (not fixed). Met1-free landing grid points of the current
     drawing (half coords): y 1.53 for 3450 <= |x| <= 5750 (both halves), y 2.21 only at x +1610,
     y 0.51..1.87 only in the output stages (|x| >= 5750/6210). Inside |x| < 2815 every landing y needs
     two lines absent (1.53: L2+L3; 1.19: L1+L2; 0.85/0.51: Ln+L1; 1.87: L3+Lp; 2.21: Lp) and all five
