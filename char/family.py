@@ -34,7 +34,7 @@ KIT_BUILD = os.path.join(ROOT, "build", "char", "kit")
 WP_SWEEP = [0.42, 0.45, 0.47, 0.49, 0.52]   # output inverter Wp, Wn = 0.94 - Wp (um)
 W_TOTAL = 0.94
 KIT_NEAREST = {"and2": "and2_1", "or2": "or2_1", "a21o": "a21o_1", "o21a": "o21a_1",
-               "xor2": "xor2_1", "mux2": "mux2_1", "maj3": "maj3_1", "fa": "fa_1"}
+               "xor2": "xor2_1", "mux2": "mux2_1", "maj3": "maj3_1", "xor3": "xor3_1"}
 # WDDL: (kit cell, [input nets in kit pin order], output net) per rail.
 WDDL = {
     "and2": [("and2_1", ["A_T", "B_T"], "X_T"), ("or2_1", ["A_F", "B_F"], "X_F")],
@@ -45,10 +45,9 @@ WDDL = {
     "mux2": [("a22o_1", ["S_F", "A0_T", "S_T", "A1_T"], "X_T"),
              ("a22o_1", ["S_F", "A0_F", "S_T", "A1_F"], "X_F")],
     "maj3": [("maj3_1", ["A_T", "B_T", "C_T"], "X_T"), ("maj3_1", ["A_F", "B_F", "C_F"], "X_F")],
-    "fa": [("maj3_1", ["A_T", "B_T", "CIN_T"], "COUT_T"), ("maj3_1", ["A_F", "B_F", "CIN_F"], "COUT_F"),
-           ("a22o_1", ["A_T", "B_F", "A_F", "B_T"], "P_T"), ("a22o_1", ["A_T", "B_T", "A_F", "B_F"], "P_F"),
-           ("a22o_1", ["P_T", "CIN_F", "P_F", "CIN_T"], "SUM_T"),
-           ("a22o_1", ["P_T", "CIN_T", "P_F", "CIN_F"], "SUM_F")],
+    "xor3": [("a22o_1", ["A_T", "B_F", "A_F", "B_T"], "P_T"), ("a22o_1", ["A_T", "B_T", "A_F", "B_F"], "P_F"),
+             ("a22o_1", ["P_T", "C_F", "P_F", "C_T"], "X_T"),
+             ("a22o_1", ["P_T", "C_T", "P_F", "C_F"], "X_F")],
 }
 
 
@@ -193,19 +192,21 @@ def write_report(res, path, secs):
          "pair (previous code, code) once; NED = (max - min)/max over those pairs. Static: one "
          "cycle = one new random code (mean over all ordered code pairs, repeats cost 0).", ""]
     L += ["## Cells and decisions", "",
-          "- Domino cells (and2, or2, a21o, o21a, xor2, mux2, maj3, fa): footed nfet_01v8 pull-down "
-          "with a CLK foot per branch, pfet_01v8 precharge, pfet_01v8_hvt keeper (hvt only there), "
+          "- Domino cells (and2, or2, a21o, o21a, xor2, mux2, maj3, xor3): footed nfet_01v8 pull-down "
+          "with precharged CLK feet where a floating foot made the charge data-dependent "
+          "(reports/foot_study.md: maj3, a21o/o21a, xor3), pfet_01v8 precharge, pfet_01v8_hvt keeper (hvt only there), "
           "skewed output inverter. NAND/NOR/AOI/OAI/XNOR = the same cell with the output rails "
           "swapped. Dummy nfets (gate VGND) give D_T and D_F the same number of gate edges.",
-          "- xor2, mux2 and the fa SUM use pull-downs in which every internal node is precharged and "
+          "- xor2, mux2 and xor3 use pull-downs in which every internal node is precharged and "
           "exactly the same number of nodes discharges for every code (see the CDL headers); their "
-          "schematic NED is ~0. and2/or2/a21o/o21a/maj3/fa COUT keep series stacks whose middle "
+          "schematic NED is ~0. and2/or2/a21o/o21a/maj3 keep series stacks whose middle "
           "node remembers the previous code (NED 2-7 %).",
-          "- Full adder: **one cell** (skedl_dr__fa) with COUT and SUM pairs. COUT is the maj3 "
-          "network, SUM a shared XOR3 tree; they share inputs, CLK and the row slot, so the six "
-          "input rails are routed to one place and one CLK pin loads the clock tree, and the cell "
-          "matches the kit fa_1 for comparison. The two networks share no internal node, so a "
-          "two-cell split (maj3 + an xor3) remains possible without redesign.",
+          "- Full adder: **two cells**, SUM = skedl_dr__xor3 (a shared XOR3 tree, 32 sites) and "
+          "COUT = skedl_dr__maj3 (31 sites). One cell with both pairs needs about 60 sites, and a "
+          "cell wider than ~32 sites fails Magic's latch-up rules LU.2/LU.3 next to its own mirror "
+          "image (our cells carry no taps; the kit's tap cells sit between cells). The two "
+          "networks share no internal node, so nothing is lost but one CLK pin and the shared "
+          "input routing.",
           "- Converter skedl_dr__s2dr: A -> two inverters -> AP/AN gate the t/f pull-downs (one "
           "device + foot each); both outputs low in precharge. A must be stable from setup before "
           "CLK rises until CLK falls. Its NED is high by nature: the static input inverters switch "

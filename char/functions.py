@@ -20,8 +20,6 @@ FUNCTIONS = {
     "skedl_dr__mux2_1": (("A0", "A1", "S"), ("X",), lambda a0, a1, s: (a1 if s else a0,)),
     "skedl_dr__maj3_1": (("A", "B", "C"), ("X",), lambda a, b, c: ((a & b) | (b & c) | (a & c),)),
     "skedl_dr__xor3_1": (("A", "B", "C"), ("X",), lambda a, b, c: (a ^ b ^ c,)),
-    "skedl_dr__fa_1": (("A", "B", "CIN"), ("COUT", "SUM"),
-                       lambda a, b, c: ((a & b) | (b & c) | (a & c), a ^ b ^ c)),
 }
 # Declared rail products (see the module doc). The mux2 has no consensus branch A0&A1
 # (cdl/skedl_dr__mux2_1.cdl: branches S_F-A0, S_T-A1 per rail), so with S null and A0 == A1

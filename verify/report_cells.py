@@ -17,7 +17,7 @@ KIT = {
     "and2": ("and2_1", ["and2_1", "or2_1"]), "or2": ("or2_1", ["or2_1", "and2_1"]),
     "a21o": ("a21o_1", ["a21o_1", "o21a_1"]), "o21a": ("o21a_1", ["o21a_1", "a21o_1"]),
     "xor2": ("xor2_1", ["a22o_1", "a22o_1"]), "mux2": ("mux2_1", ["a22o_1", "a22o_1"]),
-    "maj3": ("maj3_1", ["maj3_1", "maj3_1"]), "fa": ("fa_1", ["maj3_1", "maj3_1", "xor3_1", "xor3_1"]),
+    "maj3": ("maj3_1", ["maj3_1", "maj3_1"]), "xor3": ("xor3_1", ["a22o_1", "a22o_1", "a22o_1", "a22o_1"]),
     "s2dr": ("buf_1", ["buf_1", "inv_1"]), "latch": ("dlxtp_1", ["dlxtp_1", "dlxtp_1"]),
     "cnor": ("nor2_1", ["nor2_1"]), "clkbuf": ("clkbuf_1", ["clkbuf_1"]),
 }
