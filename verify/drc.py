@@ -90,6 +90,22 @@ def abut_contexts(cell, w, neighbours=ABUT_NEIGHBOURS):
     return out
 
 
+def pair_contexts(cell, w, others):
+    """{name: .mag text}: CELL beside every library cell B (others: [(B, width)]), one row per
+    orientation pair (CELL normal/MY, B normal/MY): tap|CELL|B1|tap|CELL|B2|tap... Each CELL|B
+    boundary sits between taps (latch-up reach); B's own left edge meets CELL in the row where
+    B is the cell under test. An error's x locates its pair (the .drc.txt listing)."""
+    tap = (TAP, kit_width(TAP), False, True)
+    out = {}
+    for c_my in (False, True):
+        for o_my in (False, True):
+            items = [tap]
+            for o, ow in others:
+                items += [(cell, w, c_my, False), (o, ow, o_my, False), tap]
+            out[f"cell{'_MY' if c_my else ''}|other{'_MY' if o_my else ''}"] = row_mag(items)
+    return out
+
+
 _CHECK_TCL = r"""
 drc style drc(full)
 proc skedl_drc {ctxmag flat expect res} {
@@ -116,14 +132,18 @@ proc skedl_drc {ctxmag flat expect res} {
 """
 
 
-def check_contexts(cells, gds_dir, out_dir, make_contexts, report_name="report.csv"):
+def check_contexts(cells, gds_dir, out_dir, make_contexts, report_name="report.csv", preload=()):
     """One Magic process: DRC every context of every cell. Returns {cell: {context: errors}};
     errors is -1 when the context could not be checked (reason in out_dir/<cell>.drc.txt).
-    Writes out_dir/report.csv (cell, context, errors) and out_dir/<cell>.drc.txt."""
+    Writes out_dir/report.csv (cell, context, errors) and out_dir/<cell>.drc.txt. preload: cells
+    read before any context (contexts that use other cells of gds_dir)."""
     gds_dir, out_dir = pathlib.Path(gds_dir).resolve(), pathlib.Path(out_dir).resolve()
     ctx_dir = out_dir / "ctx"
     ctx_dir.mkdir(parents=True, exist_ok=True)
     lines = [READ_GDS_TCL, _CHECK_TCL]
+    for cell in preload:
+        lines.append(f"if {{[catch {{skedl_read_gds {tcl_quote(gds_dir / f'{cell}.gds')} "
+                     f"{tcl_quote(cell)}}} e]}} {{puts \"SKEDL_READFAIL {cell}: $e\"}}")
     plan = {}
     for cell in cells:
         gds = gds_dir / f"{cell}.gds"
@@ -133,8 +153,9 @@ def check_contexts(cells, gds_dir, out_dir, make_contexts, report_name="report.c
         except (ValueError, OSError) as e:
             plan[cell] = str(e)
             continue
-        lines.append(f"if {{[catch {{skedl_read_gds {tcl_quote(gds)} {tcl_quote(cell)}}} e]}} "
-                     f"{{puts \"SKEDL_READFAIL {cell}: $e\"}}")
+        if cell not in preload:
+            lines.append(f"if {{[catch {{skedl_read_gds {tcl_quote(gds)} {tcl_quote(cell)}}} e]}} "
+                         f"{{puts \"SKEDL_READFAIL {cell}: $e\"}}")
         for i, (ctx, text) in enumerate(ctxs.items()):
             mag = ctx_dir / f"{cell}__{i}.mag"
             mag.write_text(text)
@@ -199,3 +220,11 @@ def abut(cells, gds_dir, out_dir, neighbours=ABUT_NEIGHBOURS):
     """DRC of each cell between two kit neighbours, all four orientation combinations."""
     return check_contexts(cells, gds_dir, out_dir,
                           lambda c, w: abut_contexts(c, w, neighbours))
+
+
+def pairs(cells, gds_dir, out_dir):
+    """DRC of every cell beside every cell of `cells` (itself included), four orientation pairs."""
+    gds_dir = pathlib.Path(gds_dir)
+    widths = [(c, cell_width(gds_dir / f"{c}.gds", c)) for c in cells]
+    return check_contexts(cells, gds_dir, out_dir, lambda c, w: pair_contexts(c, w, widths),
+                          preload=list(cells))

@@ -9,6 +9,7 @@ drc: cells venv
 	$(VERIFY) drc --gds $(BUILD)/gds --out $(BUILD)/drc $(CELLS)
 abut: cells venv
 	$(VERIFY) abut --gds $(BUILD)/gds --out $(BUILD)/abut $(CELLS)
+	$(VERIFY) pairs --gds $(BUILD)/gds --out $(BUILD)/pairs $(CELLS)
 lvs: cells venv
 	$(VERIFY) lvs --gds $(BUILD)/gds --cdl $(CDL_DIR) --out $(BUILD)/lvs $(CELLS)
 pex: cells venv

@@ -1,5 +1,5 @@
-"""Every registered cell: DRC clean in row contexts and abutted to kit cells, LVS clean
-against its hand-written CDL, t/f balance after extraction for every labelled pair.
+"""Every registered cell: DRC clean in row contexts, abutted to kit cells and to every library
+cell (both orientations each), LVS clean against its hand-written CDL, t/f balance after extraction for every labelled pair.
 One Magic process per check for the whole library."""
 import os
 import re
@@ -35,6 +35,11 @@ def abut(lib):
 
 
 @pytest.fixture(scope="module")
+def pairs(lib):
+    return flow.pairs(CELLS, lib / "gds", lib / "pairs")
+
+
+@pytest.fixture(scope="module")
 def lvs(lib):
     return flow.lvs(CELLS, lib / "gds", ROOT / "cdl", lib / "lvs")
 
@@ -52,6 +57,12 @@ def test_drc(drc, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_abut(abut, cell):
     assert len(abut[cell]) == 12 and all(n == 0 for n in abut[cell].values()), abut[cell]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_abut_every_library_cell(pairs, cell):
+    """The cell beside every library cell (itself included), both in both orientations."""
+    assert len(pairs[cell]) == 4 and all(n == 0 for n in pairs[cell].values()), pairs[cell]
 
 
 @pytest.mark.parametrize("cell", CELLS)
