@@ -53,7 +53,10 @@
 // match; D_T/D_F 0.05 %, X 0.13 %; 65/65 vectors at tt/ss/ff; NED 6.50 / 6.01 / 6.65 %
 // (tt/ss/ff; o21a 5.72 / 5.05 / 6.09 %); ff glitch spec met.
 // The same layout with every rail renamed t <-> f is the OA21 (De Morgan), see o21a_1.
+// drive = 2 (a21o_2, o21a_2): second output-inverter finger at kX2, 20 sites, X landing at
+// (3910, 1.19); see cells/skedl_dr__a21o_2.cpp. drive = 1 draws exactly the geometry above.
 #include "a21o.hpp"
+#include "skedl/error.hpp"
 #include "skedl/place.hpp"
 #include "skedl/xchain.hpp"
 
@@ -86,27 +89,42 @@ constexpr Coord kKeepBarY0 = 1840;
 constexpr Coord kClkEnd = kPp + 75;
 constexpr int kSites = 18;
 constexpr Coord kDtExt = 215;
+// Drive 2 (a21o_2, o21a_2): the output inverter's second finger at kX2 = kX + 215 (l/2 75 +
+// licon.11 55 + licon/2 85: kX becomes the shared middle contact), its rail contact at
+// kEnd2 = kX2 + 215, diffusion end kEnd2 + 85 + licon.5a 40 = 4355, 245 from the half's edge
+// at 20 sites (diff/tap.3 270 between abutted cells needs 135). 20 sites (even, as 18) keep
+// the axis on a half-grid column, so every _1 landing stays on its grid point.
+constexpr Coord kX2 = kX + 215, kEnd2 = kX2 + 215, kLandXy2 = 1190;
 }  // namespace
 
-void build_a21o_layout(Library& lib, const std::string& name, bool dual, const Faults& f) {
+void build_a21o_layout(Library& lib, const std::string& name, bool dual, const Faults& f,
+                       int drive) {
+  if (drive != 1 && drive != 2) throw GeometryError("a21o layout: drive must be 1 or 2");
+  const bool d2 = drive == 2;
   Cell& c = lib.new_cell(name);
   auto n = [dual](std::string s) {
     if (dual && s.size() > 2 && s[s.size() - 2] == '_') s.back() = s.back() == 'T' ? 'F' : 'T';
     return s;
   };
-  const Coord W = kSites * kSite, axis = W / 2;
+  const Coord W = (d2 ? kSites + 2 : kSites) * kSite, axis = W / 2;
   Half right(c, axis, +1), left(c, axis, -1);
 
   const XChain n_t{{{kClk, kWn}, {kG2, kWn}, {kG3, kWn}, {kG4, kWn}},
                    {{0, true}, {kF1}, {kN}, {kD}, {kF2}}, true};
   const XChain n_f{{{kClk, kWn}, {kG2, kWn}, {kG3, kWn}, {kG4, kWn}, {kG5, kWn}},
                    {{0, true}, {kF1}, {kN}, {kD}, {kF2}, {kN2}}, true};
-  const XChain n_inv{{{kInv, kWinvN}}, {{kVgInv, true}, {kX}}, false};
+  XChain n_inv{{{kInv, kWinvN}}, {{kVgInv, true}, {kX}}, false};
   const XChain p_foot{{{kClk, kWpreN}}, {{0, true}, {kF1}}, true};
   // Keeper stack from D outward; PP (VPWR kVp1 | PP | D) is drawn by hand below so that its
   // VPWR contact's li can take li.5 sideways (no stub below the licon, see the g3 landing).
   const XChain p_d{{{kK1, kWkeep}, {kK2, kWkeep}}, {{kD}, {kNone}, {kVp2, true}}, false};
-  const XChain p_inv{{{kInv, kWinvP}}, {{kVgInv, true}, {kX}}, false};
+  XChain p_inv{{{kInv, kWinvP}}, {{kVgInv, true}, {kX}}, false};
+  if (d2) {  // second inverter finger: X shared in the middle, rail at the outer end
+    n_inv.gates.push_back({kX2, kWinvN});
+    n_inv.regions.push_back({kEnd2, true});
+    p_inv.gates.push_back({kX2, kWinvP});
+    p_inv.regions.push_back({kEnd2, true});
+  }
   const Coord n_top = kNBottom + kWn, n_inv_top = kNBottom + kWinvN;
   const Coord p_pre_bot = kPTop - kWpreN, p_bot = kPTop - kWpre, p_keep_bot = kPTop - kWkeep;
 
@@ -145,6 +163,10 @@ void build_a21o_layout(Library& lib, const std::string& name, bool dual, const F
     h->li(kPadInv - 85, pad_y0(kRowA), kPadInv + 85, line_mcon_y0(kL2) + 170 + 80);
     h->rect("poly", kPadInv - 135, pad_y0(kRowA), kInv + 75, pad_y1(kRowA));
     poly_v(*h, kInv, 150, n_inv_top, p_bot);
+    if (d2) {  // second finger: nmos to pmos, joined to the pad poly in row A (under X's li)
+      poly_v(*h, kX2, 150, n_inv_top, p_bot);
+      h->rect("poly", kInv, pad_y0(kRowA), kX2 + 75, pad_y1(kRowA));
+    }
     // Keeper: bar in row B under both fingers, pad, L3 to X.
     // The bar runs above the landing li (top 1785) at kKeepBarY0..+150 (poly.1), poly.4 (75)
     // below the keeper/VPWR pdiff (2065), so no pin li lies over the X poly (rail balance).
@@ -161,7 +183,9 @@ void build_a21o_layout(Library& lib, const std::string& name, bool dual, const F
     h->li(kLand3 - 85, 1785, kP3 + 85, 1955);
     h->li(kP4 - 85, pad_y1(kRowA), kP4 + 85, 1785);
     h->li(kP4 - 85, 1615, kLand4 + 85, 1785);
-    h->li(kX - 85, 765, kLandX + 85, 935);
+    // X landing: (3910, 0.85); drive 2: (3910, 1.19), as at 0.85 the landing li would come
+    // within li.3 (170) of the second finger's VGND stub (x 4145.., top 0.61).
+    h->li(kX - 85, d2 ? kLandXy2 - 170 : 765, kLandX + 85, d2 ? kLandXy2 + 170 : 935);
     h->li(kX - 85, stub_y0(true), kX + 85, stub_y1(false));
   }
   // FOOT on L1 across the axis.
@@ -205,8 +229,9 @@ void build_a21o_layout(Library& lib, const std::string& name, bool dual, const F
   pin("B1_F", l3(right), PinDir::Input);
   pin("A2_F", right.abs(kLand5 - 85, 1615, kLand5 + 85, 1785), PinDir::Input);
   pin("CLK", right.abs(-85, 1445, 85, pad_y1(kRowB) + 5), PinDir::Input, PinUse::Clock);
-  pin("X_T", left.abs(kX - 85, 765, kLandX + 85, 935), PinDir::Output);
-  pin("X_F", right.abs(kX - 85, 765, kLandX + 85, 935), PinDir::Output);
+  const Coord xy0 = d2 ? kLandXy2 - 170 : 765, xy1 = d2 ? kLandXy2 + 170 : 935;
+  pin("X_T", left.abs(kX - 85, xy0, kLandX + 85, xy1), PinDir::Output);
+  pin("X_F", right.abs(kX - 85, xy0, kLandX + 85, xy1), PinDir::Output);
   c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});
   c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
   c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});

@@ -1,6 +1,6 @@
 # Keeper sizing (thesis method, Ma 2006 Fig. 3-4) on SKY130, schematic level
 
-Regenerate: `make keeper` (runs `python -m char.keeper`; also writes reports/keeper.csv and reports/keeper_<cell>.png). 403 s on this machine.
+Regenerate: `make keeper` (runs `python -m char.keeper`; also writes reports/keeper.csv and reports/keeper_<cell>.png). 276 s on this machine.
 
 ## Method
 
@@ -22,20 +22,18 @@ Regenerate: `make keeper` (runs `python -m char.keeper`; also writes reports/kee
 | and2.X_T | 194.8 | 1.42 / 1.22 | 1.34 / 1.18 | 1.28 / 1.09 | 2.48 / 1.03 | 1.59 / 0.99 | 1.27 / 0.94 | 1.34 / 0.90 | 1.42 / 1.22 | 1.23 / 1.02 | 1.24 / 0.95 | 1.28 / 0.91 |
 | or2.X_F | 184.2 | 1.45 / 1.22 | 1.37 / 1.18 | 1.30 / 1.09 | 2.56 / 1.03 | 1.63 / 0.99 | 1.29 / 0.94 | 1.36 / 0.90 | 1.45 / 1.22 | 1.25 / 1.02 | 1.26 / 0.95 | 1.29 / 0.91 |
 | or2.X_T | 153.2 | 1.27 / 1.17 | 1.25 / 1.14 | 1.22 / 1.05 | 1.80 / 0.99 | 1.42 / 0.96 | 1.28 / 0.92 | 1.36 / 0.88 | 1.27 / 1.17 | 1.21 / 0.99 | 1.24 / 0.93 | 1.28 / 0.89 |
-| a21o.X_F | 180.5 | 1.47 / 1.17 | 1.38 / 1.13 | 1.31 / 1.05 | 2.60 / 0.99 | 1.64 / 0.96 | 1.30 / 0.92 | 1.37 / 0.88 | 1.47 / 1.17 | 1.26 / 0.99 | 1.27 / 0.93 | 1.30 / 0.89 |
-| a21o.X_T | 186.8 | 1.44 / 1.17 | 1.36 / 1.14 | 1.29 / 1.05 | 2.55 / 0.99 | 1.62 / 0.96 | 1.29 / 0.92 | 1.35 / 0.88 | 1.44 / 1.17 | 1.25 / 0.99 | 1.26 / 0.93 | 1.29 / 0.89 |
-| o21a.X_F | 183.9 | 1.45 / 1.17 | 1.37 / 1.14 | 1.30 / 1.05 | 2.57 / 0.99 | 1.63 / 0.96 | 1.29 / 0.92 | 1.36 / 0.88 | 1.45 / 1.17 | 1.25 / 0.99 | 1.26 / 0.93 | 1.29 / 0.89 |
-| o21a.X_T | 180.5 | 1.47 / 1.17 | 1.38 / 1.13 | 1.31 / 1.05 | 2.60 / 0.99 | 1.64 / 0.96 | 1.30 / 0.92 | 1.37 / 0.88 | 1.47 / 1.17 | 1.26 / 0.99 | 1.27 / 0.93 | 1.30 / 0.89 |
+| a21o.X_F | 173.6 | 1.34 / 1.16 | 1.29 / 1.13 | 1.25 / 1.05 | 2.07 / 0.99 | 1.50 / 0.96 | 1.28 / 0.92 | 1.35 / 0.88 | 1.34 / 1.16 | 1.22 / 0.99 | 1.24 / 0.93 | 1.28 / 0.89 |
+| a21o.X_T | 173.2 | 1.34 / 1.11 | 1.29 / 1.08 | 1.25 / 1.01 | 2.07 / 0.97 | 1.50 / 0.94 | 1.28 / 0.90 | 1.35 / 0.87 | 1.34 / 1.11 | 1.22 / 0.96 | 1.24 / 0.91 | 1.28 / 0.88 |
+| o21a.X_F | 171.7 | 1.34 / 1.11 | 1.29 / 1.08 | 1.25 / 1.01 | 2.08 / 0.97 | 1.50 / 0.94 | 1.28 / 0.90 | 1.35 / 0.87 | 1.34 / 1.11 | 1.22 / 0.96 | 1.24 / 0.91 | 1.28 / 0.88 |
+| o21a.X_T | 174.8 | 1.34 / 1.16 | 1.29 / 1.13 | 1.25 / 1.05 | 2.06 / 0.99 | 1.49 / 0.96 | 1.28 / 0.92 | 1.34 / 0.88 | 1.34 / 1.16 | 1.22 / 0.99 | 1.24 / 0.93 | 1.28 / 0.89 |
 | xor2.X_F | 217.2 | 1.37 / 1.19 | 1.31 / 1.15 | 1.25 / 1.05 | 2.32 / 0.99 | 1.53 / 0.95 | 1.24 / 0.90 | 1.30 / 0.86 | 1.37 / 1.19 | 1.21 / 0.99 | 1.22 / 0.91 | 1.25 / 0.88 |
 | xor2.X_T | 217.2 | 1.37 / 1.19 | 1.31 / 1.15 | 1.25 / 1.05 | 2.32 / 0.99 | 1.53 / 0.95 | 1.24 / 0.90 | 1.30 / 0.86 | 1.37 / 1.19 | 1.21 / 0.99 | 1.22 / 0.91 | 1.25 / 0.88 |
 | mux2.X_F | 210.4 | 1.39 / 1.22 | 1.32 / 1.18 | 1.25 / 1.09 | 2.37 / 1.03 | 1.54 / 0.99 | 1.25 / 0.94 | 1.31 / 0.90 | 1.39 / 1.22 | 1.21 / 1.02 | 1.22 / 0.95 | 1.25 / 0.91 |
 | mux2.X_T | 210.4 | 1.39 / 1.22 | 1.32 / 1.18 | 1.25 / 1.09 | 2.37 / 1.03 | 1.54 / 0.99 | 1.25 / 0.94 | 1.31 / 0.90 | 1.39 / 1.22 | 1.21 / 1.02 | 1.22 / 0.95 | 1.25 / 0.91 |
-| maj3.X_F | 258.3 | 1.39 / 1.22 | 1.32 / 1.19 | 1.25 / 1.09 | 2.32 / 1.03 | 1.54 / 0.99 | 1.23 / 0.95 | 1.27 / 0.91 | 1.39 / 1.22 | 1.21 / 1.02 | 1.21 / 0.95 | 1.23 / 0.92 |
-| maj3.X_T | 258.3 | 1.39 / 1.22 | 1.32 / 1.19 | 1.25 / 1.09 | 2.32 / 1.03 | 1.54 / 0.99 | 1.23 / 0.95 | 1.27 / 0.91 | 1.39 / 1.22 | 1.21 / 1.02 | 1.21 / 0.95 | 1.23 / 0.92 |
-| fa.COUT_F | 258.3 | 1.39 / 1.22 | 1.32 / 1.19 | 1.25 / 1.09 | 2.32 / 1.03 | 1.54 / 0.99 | 1.23 / 0.95 | 1.27 / 0.91 | 1.39 / 1.22 | 1.21 / 1.02 | 1.21 / 0.95 | 1.23 / 0.92 |
-| fa.COUT_T | 258.3 | 1.39 / 1.22 | 1.32 / 1.19 | 1.25 / 1.09 | 2.32 / 1.03 | 1.54 / 0.99 | 1.23 / 0.95 | 1.27 / 0.91 | 1.39 / 1.22 | 1.21 / 1.02 | 1.21 / 0.95 | 1.23 / 0.92 |
-| fa.SUM_F | 307.6 | 1.52 / 1.23 | 1.38 / 1.19 | 1.27 / 1.08 | 4.38 / 1.02 | 1.64 / 0.98 | 1.21 / 0.92 | 1.25 / 0.88 | 1.52 / 1.23 | 1.21 / 1.01 | 1.19 / 0.93 | 1.21 / 0.89 |
-| fa.SUM_T | 307.6 | 1.52 / 1.23 | 1.38 / 1.19 | 1.27 / 1.08 | 4.38 / 1.02 | 1.64 / 0.98 | 1.21 / 0.92 | 1.25 / 0.88 | 1.52 / 1.23 | 1.21 / 1.01 | 1.19 / 0.93 | 1.21 / 0.89 |
+| maj3.X_F | 238.9 | 1.30 / 1.16 | 1.25 / 1.13 | 1.21 / 1.05 | 1.92 / 1.00 | 1.43 / 0.97 | 1.22 / 0.93 | 1.26 / 0.89 | 1.30 / 1.16 | 1.18 / 1.00 | 1.19 / 0.93 | 1.22 / 0.90 |
+| maj3.X_T | 238.9 | 1.30 / 1.16 | 1.25 / 1.13 | 1.21 / 1.05 | 1.92 / 1.00 | 1.43 / 0.97 | 1.22 / 0.93 | 1.26 / 0.89 | 1.30 / 1.16 | 1.18 / 1.00 | 1.19 / 0.93 | 1.22 / 0.90 |
+| xor3.X_F | 312.5 | 1.51 / 1.23 | 1.38 / 1.19 | 1.26 / 1.08 | 4.33 / 1.02 | 1.63 / 0.98 | 1.21 / 0.92 | 1.24 / 0.88 | 1.51 / 1.23 | 1.21 / 1.01 | 1.19 / 0.93 | 1.21 / 0.89 |
+| xor3.X_T | 312.5 | 1.51 / 1.23 | 1.38 / 1.19 | 1.26 / 1.08 | 4.33 / 1.02 | 1.63 / 0.98 | 1.21 / 0.92 | 1.24 / 0.88 | 1.51 / 1.23 | 1.21 / 1.01 | 1.19 / 0.93 | 1.21 / 0.89 |
 | s2dr.X_F | 158.2 | 1.29 / 1.12 | 1.26 / 1.12 | 1.24 / 1.11 | 1.80 / 1.11 | 1.43 / 1.10 | 1.29 / 1.10 | 1.36 / 1.10 | 1.29 / 1.12 | 1.22 / 1.11 | 1.25 / 1.10 | 1.29 / 1.10 |
 | s2dr.X_T | 158.1 | 1.29 / 0.90 | 1.26 / 0.90 | 1.24 / 0.90 | 1.80 / 0.90 | 1.43 / 0.90 | 1.29 / 0.90 | 1.36 / 0.90 | 1.29 / 0.90 | 1.22 / 0.90 | 1.25 / 0.90 | 1.29 / 0.90 |
 | latch.Q_F | 199.2 | 1.50 / 1.29 | 1.41 / 1.25 | 1.32 / 1.12 | fail | 1.68 / 1.01 | 1.29 / 0.96 | 1.34 / 0.91 | 1.50 / 1.29 | 1.27 / 1.05 | 1.26 / 0.97 | 1.29 / 0.93 |
@@ -49,20 +47,18 @@ Entries: delay / keeperless, NM (V). single L in um; stack n devices.
 - and2.X_T: inside both bounds: **none**; fastest meeting NM: stack 2: 240.5 ps = 1.23 x keeperless
 - or2.X_F: inside both bounds: **none**; fastest meeting NM: stack 2: 230.7 ps = 1.25 x keeperless
 - or2.X_T: inside both bounds: **none**; fastest meeting NM: stack 2: 185.1 ps = 1.21 x keeperless
-- a21o.X_F: inside both bounds: **none**; fastest meeting NM: stack 2: 227.7 ps = 1.26 x keeperless
-- a21o.X_T: inside both bounds: **none**; fastest meeting NM: stack 2: 233.0 ps = 1.25 x keeperless
-- o21a.X_F: inside both bounds: **none**; fastest meeting NM: stack 2: 230.5 ps = 1.25 x keeperless
-- o21a.X_T: inside both bounds: **none**; fastest meeting NM: stack 2: 227.7 ps = 1.26 x keeperless
+- a21o.X_F: inside both bounds: **none**; fastest meeting NM: stack 2: 212.1 ps = 1.22 x keeperless
+- a21o.X_T: inside both bounds: **none**; fastest meeting NM: stack 2: 211.2 ps = 1.22 x keeperless
+- o21a.X_F: inside both bounds: **none**; fastest meeting NM: stack 2: 209.9 ps = 1.22 x keeperless
+- o21a.X_T: inside both bounds: **none**; fastest meeting NM: stack 2: 213.2 ps = 1.22 x keeperless
 - xor2.X_F: inside both bounds: **none**; fastest meeting NM: stack 2: 262.4 ps = 1.21 x keeperless
 - xor2.X_T: inside both bounds: **none**; fastest meeting NM: stack 2: 262.4 ps = 1.21 x keeperless
 - mux2.X_F: inside both bounds: **none**; fastest meeting NM: stack 2: 255.5 ps = 1.21 x keeperless
 - mux2.X_T: inside both bounds: **none**; fastest meeting NM: stack 2: 255.5 ps = 1.21 x keeperless
-- maj3.X_F: inside both bounds: **none**; fastest meeting NM: stack 3: 311.6 ps = 1.21 x keeperless
-- maj3.X_T: inside both bounds: **none**; fastest meeting NM: stack 3: 311.6 ps = 1.21 x keeperless
-- fa.COUT_F: inside both bounds: **none**; fastest meeting NM: stack 3: 311.6 ps = 1.21 x keeperless
-- fa.COUT_T: inside both bounds: **none**; fastest meeting NM: stack 3: 311.6 ps = 1.21 x keeperless
-- fa.SUM_F: inside both bounds: **none**; fastest meeting NM: stack 3: 367.4 ps = 1.19 x keeperless
-- fa.SUM_T: inside both bounds: **none**; fastest meeting NM: stack 3: 367.4 ps = 1.19 x keeperless
+- maj3.X_F: inside both bounds: **none**; fastest meeting NM: stack 2: 282.1 ps = 1.18 x keeperless
+- maj3.X_T: inside both bounds: **none**; fastest meeting NM: stack 2: 282.1 ps = 1.18 x keeperless
+- xor3.X_F: inside both bounds: **none**; fastest meeting NM: stack 3: 372.3 ps = 1.19 x keeperless
+- xor3.X_T: inside both bounds: **none**; fastest meeting NM: stack 3: 372.3 ps = 1.19 x keeperless
 - s2dr.X_F: inside both bounds: **none**; fastest meeting NM: stack 2: 193.2 ps = 1.22 x keeperless
 - s2dr.X_T: inside both bounds: **none**; fastest meeting NM: stack 2: 193.0 ps = 1.22 x keeperless
 - latch.Q_F: inside both bounds: **none**; fastest meeting NM: stack 3: 251.8 ps = 1.26 x keeperless
@@ -70,7 +66,7 @@ Entries: delay / keeperless, NM (V). single L in um; stack n devices.
 
 **Overlap: none for any node in either topology.**
 
-Keeper drawn in cdl/ (all cells but the existing and2_1): **stack 2** (two pfet_01v8_hvt W 0.42 L 0.15 in series, gates from the output). It meets the NM bound on every node (NM 0.90-1.11 V) and is the fastest variant meeting it on most nodes (or within 0.02 of it), but it costs 1.21-1.30 x the keeperless delay: it does **not** meet the delay bound, and no variant tried does. The bound is not relaxed here: this is an open decision (a stronger pull-down or a conditional keeper, see below, or a bound set by the block's cycle budget).
+Keeper drawn in cdl/ (all cells but the existing and2_1): **stack 2** (two pfet_01v8_hvt W 0.42 L 0.15 in series, gates from the output). It meets the NM bound on every node (NM 0.90-1.11 V) and is the fastest variant meeting it on most nodes (or within 0.02 of it), but it costs 1.18-1.30 x the keeperless delay: it does **not** meet the delay bound, and no variant tried does. The bound is not relaxed here: this is an open decision (a stronger pull-down or a conditional keeper, see below, or a bound set by the block's cycle budget).
 
 ## Other topologies tried (and2_1, same bounds)
 
@@ -82,8 +78,11 @@ Keeper drawn in cdl/ (all cells but the existing and2_1): **stack 2** (two pfet_
 | pull-down nfets doubled (2 fingers), single L 0.15 | 201.5 / 1.03 | 157.3 / 1.03 | 1.01, 0.98 |
 | pull-down nfets doubled (2 fingers), stack 2 | 198.7 / 1.02 | 159.4 / 1.04 | 0.90, 0.88 |
 | pull-down nfets doubled (2 fingers), keeperless | 172.2 / 0.88 | 137.6 / 0.90 | - (no keeper) |
+| stack 2 without contention (keeper drains off the node: gate load only) | 207.8 / 1.07 | 165.8 / 1.08 | - (no keeper) |
+| stack 4 without contention (keeper drains off the node: gate load only) | 217.2 / 1.11 | 175.0 / 1.14 | - (no keeper) |
 
 Ratios are to the keeperless delay of the drawn cell (single-finger pull-down).
+The rows 'without contention' keep each keeper's gate load on the output and move its drain off the dynamic node: what is left of the delay above keeperless is load, the rest of the stack rows' excess is the keeper fighting the pull-down (stack 2: X_T 1.07, X_F 1.08; stack 4: X_T 1.11, X_F 1.14).
 Against their own keeperless delay (doubled pull-down, no keeper) the doubled pull-down rows are: single L 0.15: X_T 1.17, X_F 1.14; stack 2: X_T 1.15, X_F 1.16 -- also outside the bound, though as fast as today's keeperless cell.
 
 
@@ -99,13 +98,13 @@ A pulse on one low input rail, 30 ps edges and 100 ps at full amplitude, startin
 
 | cell | largest surviving glitch (V) | fraction of VDD | limiting case |
 |---|---|---|---|
-| skedl_dr__and2_1 | 1.12 | 0.57 | None on A_F |
+| skedl_dr__and2_1 | 1.16 | 0.59 | None on A_F |
 | skedl_dr__or2_1 | 1.16 | 0.59 | None on A_T |
-| skedl_dr__a21o_1 | 1.16 | 0.59 | None on B1_T |
-| skedl_dr__o21a_1 | 1.16 | 0.59 | None on B1_F |
+| skedl_dr__a21o_1 | 1.10 | 0.57 | {'A1': 0, 'A2': 0, 'B1': 0} on B1_T |
+| skedl_dr__o21a_1 | 1.10 | 0.57 | {'A1': 1, 'A2': 0, 'B1': 1} on B1_F |
 | skedl_dr__xor2_1 | 1.26 | 0.64 | {'A': 0, 'B': 0} on B_T |
 | skedl_dr__mux2_1 | 1.26 | 0.65 | {'A0': 0, 'A1': 0, 'S': 0} on A0_T |
-| skedl_dr__maj3_1 | 1.28 | 0.66 | {'A': 0, 'B': 0, 'C': 1} on A_T |
-| skedl_dr__fa_1 | 1.28 | 0.66 | {'A': 0, 'B': 0, 'CIN': 1} on A_T |
+| skedl_dr__maj3_1 | 1.21 | 0.62 | {'A': 0, 'B': 0, 'C': 1} on A_T |
+| skedl_dr__xor3_1 | 1.38 | 0.71 | {'A': 0, 'B': 0, 'C': 0} on B_T |
 | skedl_dr__s2dr_1 | 1.03 | 0.53 | {'A': 0} on A |
 | skedl_dr__latch_1 | 1.33 | 0.68 | None on D_T |
