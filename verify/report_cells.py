@@ -36,6 +36,14 @@ def status(build, check, cell):
     return f"0 errors ({len(rows)} contexts)" if not bad else f"FAIL ({bad} contexts)"
 
 
+def kit_has(cell):
+    try:
+        kit_size(f"sky130_fd_sc_hd__{cell}")
+        return True
+    except AttributeError:
+        return False
+
+
 def main(build, out):
     build = pathlib.Path(build)
     lef = (build / "lef" / "skedl_dr.lef").read_text()
@@ -44,7 +52,8 @@ def main(build, out):
         w = float(re.search(r"SIZE ([0-9.]+) BY", body).group(1))
         base, drive = re.fullmatch(r"skedl_dr__(\w+)_(\d)", cell).groups()
         kit, wddl = KIT[base]
-        kit = kit[:-1] + drive if drive != "1" else kit
+        if drive != "1" and kit_has(kit[:-1] + drive):
+            kit = kit[:-1] + drive      # else the kit has no such drive: compare with its _1
         kw = kit_size(f"sky130_fd_sc_hd__{kit}")[0]
         ww = sum(kit_size(f"sky130_fd_sc_hd__{k}")[0] for k in wddl)
         spice = build / "pex" / f"{cell}.spice"
@@ -54,7 +63,7 @@ def main(build, out):
             c = wiring_caps(spice)
             outs = [n for n, d in re.findall(r"PIN (\S+)\n\s+DIRECTION (\w+)", body) if d == "OUTPUT"]
             pairs = [(t, t[:-2] + "_F") for t in outs if t.endswith("_T") and t[:-2] + "_F" in outs]
-            pairs += [(t, t[:-2] + "_F") for t in c if t.startswith("D") and t.endswith("_T") and t[:-2] + "_F" in c]
+            pairs += [(t, t[:-2] + "_F") for t in c if t.startswith(("D", "Y")) and t.endswith("_T") and t[:-2] + "_F" in c]
             bal = "; ".join(f"{t[:-2]} {100 * mismatch(c[t], c[f]):.2f} %" for t, f in pairs) or "-"
         rows.append(f"| {cell} | {round(w / 0.46)} | {w * HEIGHT:.2f} | {kit} {kw * HEIGHT / (w * HEIGHT):.2f} | "
                     f"{'+'.join(wddl)} {ww * HEIGHT / (w * HEIGHT):.2f} | {n_dev} | {status(build, 'drc', cell)} | "
@@ -66,7 +75,7 @@ Regenerate: `make reports/cells.md` (builds every cell, runs `make drc abut lvs 
 Area ratios are kit area / our area (below 1: ours is larger). WDDL: the same function as
 wave dynamic differential logic from kit static cells, one network per rail. Balance: extracted
 wiring-capacitance mismatch |t - f| / max of the output pairs and of the labelled dynamic-node
-pairs (D*); the specs are 1 % and 2 % (tests/cells/test_library.py).
+pairs (D*, and Y* of the latch); the specs are 1 % and 2 % (tests/cells/test_library.py).
 
 | cell | sites | area um^2 | kit static (ratio) | WDDL (ratio) | transistors | DRC (row, mirrored) | abutment | LVS | t/f balance |
 |---|---|---|---|---|---|---|---|---|---|
