@@ -16,7 +16,9 @@ export PRE_CTS_TCL    = $(SKEDL_ROOT)/block/pre_cts.tcl
 export POST_CTS_TCL   = $(SKEDL_ROOT)/block/keep_pairs.tcl
 
 # A fixed die: wide enough for the platform's met4 straps (pdn.tcl), ~20 % cell utilization.
+# Core origin on the site grid (11 sites, 2 rows): the routing tracks (make_tracks.tcl) then
+# sit over each cell as in any placed sky130hd block.
 export DIE_AREA  = 0 0 80 80
-export CORE_AREA = 5 5 75 75
+export CORE_AREA = 5.06 5.44 74.98 74.8
 export PLACE_DENSITY = 0.35
 export GPL_TIMING_DRIVEN = 0
