@@ -90,8 +90,14 @@ class DominoBench:
         w = self.window(ramp, load)
         vector = f"CLK->{rail} code={code} slew={slew:.4g} load={load:.4g}"
         waves = {p: [(0.0, v)] for p, v in self.levels(code).items()}
-        waves["CLK"] = self.pulse(T0, ramp, w)
-        r = self.run(waves, load, T0 + 2 * w, self.tmax(ramp), vector)
+        for _ in range(3):  # widen the half-period until the rail settles in each half (slow cells)
+            waves["CLK"] = self.pulse(T0, ramp, w)
+            r = self.run(waves, load, T0 + 2 * w, self.tmax(ramp), vector)
+            t, out = r["time"], r[rail.lower()]
+            ends = (np.interp(T0 + w, t, out), out[-1])
+            if abs(ends[0] - self.vdd) <= 0.02 * self.vdd and abs(ends[1]) <= 0.02 * self.vdd:
+                break
+            w *= 2
         t, clk, out, i = r["time"], r["clk"], r[rail.lower()], r["i(vdd)"]
         res = {}
         for k, (a, b, d) in enumerate(((0.0, T0 + w, "rise"), (T0 + w, t[-1], "fall"))):
@@ -117,7 +123,11 @@ class DominoBench:
         waves = {p: [(0.0, v)] for p, v in self.levels(code).items() if p != pin}
         waves[pin] = self.step(t1, ramp)
         waves["CLK"] = self.step(T0, cramp)
-        r = self.run(waves, load, t1 + w, self.tmax(ramp), vector)
+        for _ in range(3):  # widen the window until the rail settles (slow cells)
+            r = self.run(waves, load, t1 + w, self.tmax(ramp), vector)
+            if abs(r[rail.lower()][-1] - self.vdd) <= 0.02 * self.vdd:
+                break
+            w *= 2
         t, vin, out, i = r["time"], r[pin.lower()], r[rail.lower()], r["i(vdd)"]
         self._settled(np.interp(t1, t, out), 0, vector, f"{rail} before the data edge")
         self._settled(out[-1], 1, vector, f"{rail} at end")
