@@ -58,6 +58,66 @@ module skedl_dr__or2_1 (A_T, A_F, B_T, B_F, CLK, X_T, X_F);
   endspecify
 endmodule
 
+module skedl_dr__a21o_1 (A1_T, A1_F, A2_T, A2_F, B1_T, B1_F, CLK, X_T, X_F);
+  input CLK, A1_T, A1_F, A2_T, A2_F, B1_T, B1_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A1_T or A1_F or A2_T or A2_F or B1_T or B1_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A1_T & A1_F) | (A2_T & A2_F) | (B1_T & B1_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | (((A1_T&A2_T) | B1_T));
+      q_x_f = q_x_f | (((A1_F&B1_F) | (A2_F&B1_F)));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.2904, 0.1978);
+    (B1_F => X_F) = (0.2603, 0.2603);
+    (A1_F => X_F) = (0.2669, 0.2669);
+    (A2_F => X_F) = (0.2673, 0.2673);
+    (CLK => X_T) = (0.2817, 0.1921);
+    (B1_T => X_T) = (0.2377, 0.2377);
+    (A1_T => X_T) = (0.2607, 0.2607);
+    (A2_T => X_T) = (0.2614, 0.2614);
+  endspecify
+endmodule
+
+module skedl_dr__o21a_1 (A1_T, A1_F, A2_T, A2_F, B1_T, B1_F, CLK, X_T, X_F);
+  input CLK, A1_T, A1_F, A2_T, A2_F, B1_T, B1_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A1_T or A1_F or A2_T or A2_F or B1_T or B1_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A1_T & A1_F) | (A2_T & A2_F) | (B1_T & B1_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | (((A1_T&B1_T) | (A2_T&B1_T)));
+      q_x_f = q_x_f | (((A1_F&A2_F) | B1_F));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.2771, 0.1900);
+    (A1_F => X_F) = (0.2561, 0.2561);
+    (A2_F => X_F) = (0.2568, 0.2568);
+    (B1_F => X_F) = (0.2333, 0.2333);
+    (CLK => X_T) = (0.2858, 0.1957);
+    (A2_T => X_T) = (0.2628, 0.2628);
+    (B1_T => X_T) = (0.2557, 0.2557);
+    (A1_T => X_T) = (0.2624, 0.2624);
+  endspecify
+endmodule
+
 module skedl_dr__xor2_1 (A_T, A_F, B_T, B_F, CLK, X_T, X_F);
   input CLK, A_T, A_F, B_T, B_F;
   output X_T, X_F;
@@ -77,16 +137,324 @@ module skedl_dr__xor2_1 (A_T, A_F, B_T, B_F, CLK, X_T, X_F);
   buf (X_T, q_x_t);
   buf (X_F, q_x_f);
   specify
-    (CLK => X_F) = (0.2807, 0.1764);
-    (A_F => X_F) = (0.2821, 0.2821);
-    (B_F => X_F) = (0.2374, 0.2374);
-    (A_T => X_F) = (0.2797, 0.2797);
-    (B_T => X_F) = (0.2374, 0.2374);
-    (CLK => X_T) = (0.2797, 0.1761);
-    (A_F => X_T) = (0.2808, 0.2808);
-    (B_T => X_T) = (0.2373, 0.2373);
-    (A_T => X_T) = (0.2810, 0.2810);
-    (B_F => X_T) = (0.2369, 0.2369);
+    (CLK => X_F) = (0.2754, 0.1745);
+    (A_F => X_F) = (0.2770, 0.2770);
+    (B_F => X_F) = (0.2354, 0.2354);
+    (A_T => X_F) = (0.2763, 0.2763);
+    (B_T => X_F) = (0.2351, 0.2351);
+    (CLK => X_T) = (0.2763, 0.1747);
+    (A_F => X_T) = (0.2755, 0.2755);
+    (B_T => X_T) = (0.2352, 0.2352);
+    (A_T => X_T) = (0.2777, 0.2777);
+    (B_F => X_T) = (0.2348, 0.2348);
+  endspecify
+endmodule
+
+module skedl_dr__mux2_1 (A0_T, A0_F, A1_T, A1_F, S_T, S_F, CLK, X_T, X_F);
+  input CLK, A0_T, A0_F, A1_T, A1_F, S_T, S_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A0_T or A0_F or A1_T or A1_F or S_T or S_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A0_T & A0_F) | (A1_T & A1_F) | (S_T & S_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | (((A0_T&S_F) | (A1_T&S_T)));
+      q_x_f = q_x_f | (((A0_F&S_F) | (A1_F&S_T)));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.3034, 0.1919);
+    (A0_F => X_F) = (0.3040, 0.3040);
+    (S_F => X_F) = (0.2819, 0.2819);
+    (A1_F => X_F) = (0.2989, 0.2989);
+    (S_T => X_F) = (0.2821, 0.2821);
+    (CLK => X_T) = (0.3034, 0.1919);
+    (A1_T => X_T) = (0.2989, 0.2989);
+    (S_T => X_T) = (0.2821, 0.2821);
+    (A0_T => X_T) = (0.3040, 0.3040);
+    (S_F => X_T) = (0.2819, 0.2819);
+  endspecify
+endmodule
+
+module skedl_dr__maj3_1 (A_T, A_F, B_T, B_F, C_T, C_F, CLK, X_T, X_F);
+  input CLK, A_T, A_F, B_T, B_F, C_T, C_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A_T or A_F or B_T or B_F or C_T or C_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A_T & A_F) | (B_T & B_F) | (C_T & C_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | (((A_T&B_T) | (A_T&C_T) | (B_T&C_T)));
+      q_x_f = q_x_f | (((A_F&B_F) | (A_F&C_F) | (B_F&C_F)));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.3252, 0.1934);
+    (A_F => X_F) = (0.3152, 0.3152);
+    (B_F => X_F) = (0.3147, 0.3147);
+    (C_F => X_F) = (0.3149, 0.3149);
+    (CLK => X_T) = (0.3252, 0.1934);
+    (B_T => X_T) = (0.3147, 0.3147);
+    (C_T => X_T) = (0.3149, 0.3149);
+    (A_T => X_T) = (0.3152, 0.3152);
+  endspecify
+endmodule
+
+module skedl_dr__xor3_1 (A_T, A_F, B_T, B_F, C_T, C_F, CLK, X_T, X_F);
+  input CLK, A_T, A_F, B_T, B_F, C_T, C_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A_T or A_F or B_T or B_F or C_T or C_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A_T & A_F) | (B_T & B_F) | (C_T & C_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | (((A_F&B_F&C_T) | (A_F&B_T&C_F) | (A_T&B_F&C_F) | (A_T&B_T&C_T)));
+      q_x_f = q_x_f | (((A_F&B_F&C_F) | (A_F&B_T&C_T) | (A_T&B_F&C_T) | (A_T&B_T&C_F)));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.4733, 0.1943);
+    (A_F => X_F) = (0.4525, 0.4525);
+    (B_F => X_F) = (0.4195, 0.4195);
+    (C_F => X_F) = (0.3311, 0.3311);
+    (B_T => X_F) = (0.4184, 0.4184);
+    (C_T => X_F) = (0.3260, 0.3260);
+    (A_T => X_F) = (0.4680, 0.4680);
+    (CLK => X_T) = (0.4730, 0.1938);
+    (A_F => X_T) = (0.4587, 0.4587);
+    (B_F => X_T) = (0.4200, 0.4200);
+    (C_T => X_T) = (0.3295, 0.3295);
+    (B_T => X_T) = (0.4267, 0.4267);
+    (C_F => X_T) = (0.3333, 0.3333);
+    (A_T => X_T) = (0.4682, 0.4682);
+  endspecify
+endmodule
+
+module skedl_dr__and2_2 (A_T, A_F, B_T, B_F, CLK, X_T, X_F);
+  input CLK, A_T, A_F, B_T, B_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A_T or A_F or B_T or B_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A_T & A_F) | (B_T & B_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | ((A_T&B_T));
+      q_x_f = q_x_f | ((A_F | B_F));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.2225, 0.2113);
+    (A_F => X_F) = (0.2195, 0.2195);
+    (B_F => X_F) = (0.2192, 0.2192);
+    (CLK => X_T) = (0.2708, 0.2232);
+    (A_T => X_T) = (0.2606, 0.2606);
+    (B_T => X_T) = (0.2673, 0.2673);
+  endspecify
+endmodule
+
+module skedl_dr__or2_2 (A_T, A_F, B_T, B_F, CLK, X_T, X_F);
+  input CLK, A_T, A_F, B_T, B_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A_T or A_F or B_T or B_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A_T & A_F) | (B_T & B_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | ((A_T | B_T));
+      q_x_f = q_x_f | ((A_F&B_F));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.2703, 0.2229);
+    (A_F => X_F) = (0.2602, 0.2602);
+    (B_F => X_F) = (0.2668, 0.2668);
+    (CLK => X_T) = (0.2220, 0.2111);
+    (B_T => X_T) = (0.2188, 0.2188);
+    (A_T => X_T) = (0.2191, 0.2191);
+  endspecify
+endmodule
+
+module skedl_dr__a21o_2 (A1_T, A1_F, A2_T, A2_F, B1_T, B1_F, CLK, X_T, X_F);
+  input CLK, A1_T, A1_F, A2_T, A2_F, B1_T, B1_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A1_T or A1_F or A2_T or A2_F or B1_T or B1_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A1_T & A1_F) | (A2_T & A2_F) | (B1_T & B1_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | (((A1_T&A2_T) | B1_T));
+      q_x_f = q_x_f | (((A1_F&B1_F) | (A2_F&B1_F)));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.2601, 0.1920);
+    (B1_F => X_F) = (0.2304, 0.2304);
+    (A1_F => X_F) = (0.2369, 0.2369);
+    (A2_F => X_F) = (0.2375, 0.2375);
+    (CLK => X_T) = (0.2517, 0.1864);
+    (B1_T => X_T) = (0.2025, 0.2025);
+    (A1_T => X_T) = (0.2310, 0.2310);
+    (A2_T => X_T) = (0.2317, 0.2317);
+  endspecify
+endmodule
+
+module skedl_dr__o21a_2 (A1_T, A1_F, A2_T, A2_F, B1_T, B1_F, CLK, X_T, X_F);
+  input CLK, A1_T, A1_F, A2_T, A2_F, B1_T, B1_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A1_T or A1_F or A2_T or A2_F or B1_T or B1_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A1_T & A1_F) | (A2_T & A2_F) | (B1_T & B1_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | (((A1_T&B1_T) | (A2_T&B1_T)));
+      q_x_f = q_x_f | (((A1_F&A2_F) | B1_F));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.2499, 0.1855);
+    (A1_F => X_F) = (0.2292, 0.2292);
+    (A2_F => X_F) = (0.2299, 0.2299);
+    (B1_F => X_F) = (0.2008, 0.2008);
+    (CLK => X_T) = (0.2583, 0.1911);
+    (A2_T => X_T) = (0.2357, 0.2357);
+    (B1_T => X_T) = (0.2286, 0.2286);
+    (A1_T => X_T) = (0.2351, 0.2351);
+  endspecify
+endmodule
+
+module skedl_dr__xor2_2 (A_T, A_F, B_T, B_F, CLK, X_T, X_F);
+  input CLK, A_T, A_F, B_T, B_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A_T or A_F or B_T or B_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A_T & A_F) | (B_T & B_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | (((A_F&B_T) | (A_T&B_F)));
+      q_x_f = q_x_f | (((A_F&B_F) | (A_T&B_T)));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.2593, 0.1735);
+    (A_F => X_F) = (0.2607, 0.2607);
+    (B_F => X_F) = (0.2192, 0.2192);
+    (A_T => X_F) = (0.2599, 0.2599);
+    (B_T => X_F) = (0.2192, 0.2192);
+    (CLK => X_T) = (0.2601, 0.1737);
+    (A_F => X_T) = (0.2592, 0.2592);
+    (B_T => X_T) = (0.2194, 0.2194);
+    (A_T => X_T) = (0.2614, 0.2614);
+    (B_F => X_T) = (0.2185, 0.2185);
+  endspecify
+endmodule
+
+module skedl_dr__mux2_2 (A0_T, A0_F, A1_T, A1_F, S_T, S_F, CLK, X_T, X_F);
+  input CLK, A0_T, A0_F, A1_T, A1_F, S_T, S_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A0_T or A0_F or A1_T or A1_F or S_T or S_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A0_T & A0_F) | (A1_T & A1_F) | (S_T & S_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | (((A0_T&S_F) | (A1_T&S_T)));
+      q_x_f = q_x_f | (((A0_F&S_F) | (A1_F&S_T)));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.2765, 0.1864);
+    (A0_F => X_F) = (0.2769, 0.2769);
+    (S_F => X_F) = (0.2548, 0.2548);
+    (A1_F => X_F) = (0.2720, 0.2720);
+    (S_T => X_F) = (0.2552, 0.2552);
+    (CLK => X_T) = (0.2765, 0.1864);
+    (A1_T => X_T) = (0.2720, 0.2720);
+    (S_T => X_T) = (0.2552, 0.2552);
+    (A0_T => X_T) = (0.2769, 0.2769);
+    (S_F => X_T) = (0.2548, 0.2548);
+  endspecify
+endmodule
+
+module skedl_dr__maj3_2 (A_T, A_F, B_T, B_F, C_T, C_F, CLK, X_T, X_F);
+  input CLK, A_T, A_F, B_T, B_F, C_T, C_F;
+  output X_T, X_F;
+  reg q_x_t, q_x_f;
+  always @(CLK or A_T or A_F or B_T or B_F or C_T or C_F) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || ((A_T & A_F) | (B_T & B_F) | (C_T & C_F)) !== 1'b0) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | (((A_T&B_T) | (A_T&C_T) | (B_T&C_T)));
+      q_x_f = q_x_f | (((A_F&B_F) | (A_F&C_F) | (B_F&C_F)));
+    end
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_F) = (0.2997, 0.1867);
+    (A_F => X_F) = (0.2896, 0.2896);
+    (B_F => X_F) = (0.2892, 0.2892);
+    (C_F => X_F) = (0.2896, 0.2896);
+    (CLK => X_T) = (0.2997, 0.1867);
+    (B_T => X_T) = (0.2892, 0.2892);
+    (C_T => X_T) = (0.2896, 0.2896);
+    (A_T => X_T) = (0.2896, 0.2896);
   endspecify
 endmodule
 
@@ -140,5 +508,114 @@ module skedl_dr__s2dr_1 (A, CLK, X_T, X_F);
     (CLK => X_F) = (0.2546, 0.2065);
     $setup(A, posedge CLK, 0.1335, notifier);
     $hold(negedge CLK, A, 0.0000, notifier);
+  endspecify
+endmodule
+
+module skedl_dr__latch_1 (D_T, D_F, CLK, Q_T, Q_F);
+  input CLK, D_T, D_F;
+  output Q_T, Q_F;
+  reg q_q_t, q_q_f;
+  always @(CLK or D_T or D_F) begin
+    if (CLK === 1'b0) begin
+      q_q_t = 1'b0;
+      q_q_f = 1'b0;
+    end else if (CLK !== 1'b1 || (((D_T & D_F)) !== 1'b0 && (q_q_t | q_q_f) !== 1'b1)) begin
+      q_q_t = 1'bx;
+      q_q_f = 1'bx;
+    end else begin
+      q_q_t = q_q_t | (((D_T)) & ~q_q_f);
+      q_q_f = q_q_f | (((D_F)) & ~q_q_t);
+    end
+  end
+  buf (Q_T, q_q_t);
+  buf (Q_F, q_q_f);
+  specify
+    (CLK => Q_F) = (0.3253, 0.2477);
+    (D_F => Q_F) = (0.3106, 0.3106);
+    (CLK => Q_T) = (0.3236, 0.2460);
+    (D_T => Q_T) = (0.3103, 0.3103);
+    $setup(posedge D_F, negedge CLK, 0.3968);
+    $setup(posedge D_T, negedge CLK, 0.3976);
+  endspecify
+endmodule
+
+module skedl_dr__clkbuf_2 (A, X);
+  input A;
+  output X;
+  wire f_x;
+  assign f_x = A;
+  buf (X, f_x);
+  specify
+    (A => X) = (0.1388, 0.1910);
+  endspecify
+endmodule
+
+module skedl_dr__cnor_2 (A_T, A_F, Y);
+  input A_T, A_F;
+  output Y;
+  wire f_y;
+  assign f_y = ~A_T & ~A_F;
+  buf (Y, f_y);
+  specify
+    (A_T => Y) = (0.1220, 0.0860);
+    (A_F => Y) = (0.1226, 0.0866);
+  endspecify
+endmodule
+
+module skedl_dr__s2dr_2 (A, CLK, X_T, X_F);
+  input CLK, A;
+  output X_T, X_F;
+  reg q_x_t, q_x_f, notifier;
+  always @(CLK or A) begin
+    if (CLK === 1'b0) begin
+      q_x_t = 1'b0;
+      q_x_f = 1'b0;
+    end else if (CLK !== 1'b1 || (A !== 1'b0 && A !== 1'b1)) begin
+      q_x_t = 1'bx;
+      q_x_f = 1'bx;
+    end else begin
+      q_x_t = q_x_t | (A);
+      q_x_f = q_x_f | (~A);
+    end
+  end
+  always @(notifier) begin
+    q_x_t = 1'bx;
+    q_x_f = 1'bx;
+  end
+  buf (X_T, q_x_t);
+  buf (X_F, q_x_f);
+  specify
+    (CLK => X_T) = (0.2229, 0.2063);
+    (CLK => X_F) = (0.2225, 0.2062);
+    $setup(A, posedge CLK, 0.1313, notifier);
+    $hold(negedge CLK, A, 0.0000, notifier);
+  endspecify
+endmodule
+
+module skedl_dr__latch_2 (D_T, D_F, CLK, Q_T, Q_F);
+  input CLK, D_T, D_F;
+  output Q_T, Q_F;
+  reg q_q_t, q_q_f;
+  always @(CLK or D_T or D_F) begin
+    if (CLK === 1'b0) begin
+      q_q_t = 1'b0;
+      q_q_f = 1'b0;
+    end else if (CLK !== 1'b1 || (((D_T & D_F)) !== 1'b0 && (q_q_t | q_q_f) !== 1'b1)) begin
+      q_q_t = 1'bx;
+      q_q_f = 1'bx;
+    end else begin
+      q_q_t = q_q_t | (((D_T)) & ~q_q_f);
+      q_q_f = q_q_f | (((D_F)) & ~q_q_t);
+    end
+  end
+  buf (Q_T, q_q_t);
+  buf (Q_F, q_q_f);
+  specify
+    (CLK => Q_F) = (0.2939, 0.2427);
+    (D_F => Q_F) = (0.2796, 0.2796);
+    (CLK => Q_T) = (0.2923, 0.2411);
+    (D_T => Q_T) = (0.2794, 0.2794);
+    $setup(posedge D_F, negedge CLK, 0.4113);
+    $setup(posedge D_T, negedge CLK, 0.4123);
   endspecify
 endmodule
