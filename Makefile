@@ -51,7 +51,7 @@ include verify/verify.mk
 include block/block.mk
 include emit/emit.mk
 
-test: all venv pex
+test: all venv pex block
 	cd $(BUILD)/cmake && ctest --output-on-failure
 	$(PY) -m pytest -q tests
 

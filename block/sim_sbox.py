@@ -8,7 +8,7 @@ behavioural models have no supply pins) or the routed one (ORFS 6_final.v). Kit 
 kit's functional Verilog models. One cycle per combination: CLK low (precharge), x and k
 applied, CLK high (evaluate) for EVAL ns, then CLK low again. Checked at the end of evaluate:
 q_t = S(x ^ k), q_f = ~q_t, done_n = 0 and the checksum pairs (gen_sbox.py: SUM/COUT of
-y0 + y1 + y2, MAJ3(y1, y2, y3), y0 y1 + y3, (y2 + y3) y0) on their t rails with the f rails
+y0 + y1 + y2, MAJ3(y1, y2, y3), y0 y1 + y3, (y2 + y3) y0, y1 y2 + y0, (y0 + y1) y3) on their t rails with the f rails
 their complements; at the end of the following precharge: every rail 0 and done_n = 1.
 Exits non-zero naming the first mismatches.
 """
@@ -26,7 +26,7 @@ from gen_sbox import PRESENT  # noqa: E402
 KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
                            "libs.ref", "sky130_fd_sc_hd", "verilog")
 PRE, EVAL = 10, 10   # ns of precharge and evaluate per combination
-PAIRS = ("sum", "cout", "maj", "ao", "oa")
+PAIRS = ("sum", "cout", "maj", "ao", "oa", "ao2", "oa2")
 SUPPLY_CONN = re.compile(r",?\s*\.(VPWR|VGND|VPB|VNB)\s*\(\s*\w+\s*\)")
 
 
@@ -37,7 +37,8 @@ def model(x, k):
     return {"q": y, "sum": b[0] ^ b[1] ^ b[2],
             "cout": (b[0] & b[1]) | (b[1] & b[2]) | (b[0] & b[2]),
             "maj": (b[1] & b[2]) | (b[2] & b[3]) | (b[1] & b[3]),
-            "ao": (b[0] & b[1]) | b[3], "oa": (b[2] | b[3]) & b[0]}
+            "ao": (b[0] & b[1]) | b[3], "oa": (b[2] | b[3]) & b[0],
+            "ao2": (b[1] & b[2]) | b[0], "oa2": (b[0] | b[1]) & b[3]}
 
 
 def testbench(top, pairs):

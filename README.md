@@ -20,6 +20,9 @@ make test   # runs every check
   same way, must exceed 5 times that.
 - Noise: an input glitch of **0.8 V, 1 ns** wide on any low input rail during evaluate at
   ff_n40C_1v95 must leave the quiet output rail below 10 % VDD.
+- The S-box block (`make block`, run by `make test`): the PRESENT S-box + key XOR mapped onto
+  every library cell, placed and routed by OpenROAD-flow-scripts with 0 route DRC violations,
+  and its routed netlist simulates all 256 (x, k) combinations correctly (Icarus).
 
 ## Other targets (long sweeps and views; their small outputs are committed)
 | target | writes |
@@ -32,6 +35,8 @@ make test   # runs every check
 | `make reports/and2.md reports/cells.md` | the layout reports |
 | `make datasheets` | build/datasheets/<cell>.pdf |
 | `make bench-gds` | a 1,000,000-rectangle GDS: time and peak memory |
-| `make block` | the S-box block through OpenROAD-flow-scripts (block/README.md) |
+| `make block block-sim block-report` | the S-box block through OpenROAD-flow-scripts, its 256-combination simulation, reports/block.md (+ block_pairs.csv, block.png) |
+| `make route-trial` | every library cell once through the same flow (router access) |
+| `make foot-study` | reports/foot_study.md: floating vs precharged CLK feet (schematic NED) |
 
 Layout that is drawn but not yet in the library waits in cells/pending/ (see its README).
