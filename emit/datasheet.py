@@ -265,6 +265,11 @@ def pin_role(cell, pin, lef_pin):
 
 def arc_label(g):
     out = g["pin"]
+    t = g["timing_type"]
+    if t.startswith(("setup", "hold")):   # a constraint on an input pin against CLK
+        kind, edge = t.split("_")
+        clk = g["related_pin"] + ("\u2191" if edge == "rising" else "\u2193")
+        return f"{out} {kind} to {clk}", "constraint (middle point)"
     if g["timing_type"] == "rising_edge":
         return f"{g['related_pin']}\u2191 \u2192 {out}\u2191", "evaluate"
     if g["timing_type"] == "falling_edge":
@@ -291,6 +296,10 @@ def timing_rows(cell, libs):
                 arcs[key] = dict(label=arc_label(g), vals={})
                 order.append(key)
             tabs = g["tables"]
+            cons = [v for n, (_, _, v) in tabs.items() if n.endswith("_constraint")]
+            if cons:   # larger of rise/fall at the middle of the constraint grid
+                arcs[key]["vals"][corner] = (max(float(c[len(c) // 2, len(c[0]) // 2]) for c in cons), None)
+                continue
             dname = "cell_rise" if "cell_rise" in tabs else "cell_fall"
             sname = "rise_transition" if "rise_transition" in tabs else "fall_transition"
             if dname in tabs:
