@@ -16,7 +16,7 @@ Status (2026-12-16, end of the second session): `make block` (run by `make test`
 routes the block with 0 route DRC violations in under 1.5 min on 8 cores; every one of the 23
 library cells appears (the largest-fanout instance of each kind uses its _2; a second AO21/OA21
 keeps the _1 in use); the routed netlist simulates all 256 combinations correctly
-(tests/block). Open: the routed t and f wires of a pair are not alike (mean 37 %, max 89 %
+(tests/block). Open: the routed t and f wires of a pair are not alike (mean 39 %, max 88 %
 wire-capacitance mismatch, reports/block.md): nothing in the flow yet places or routes a pair
 together; and the ss critical path (to done_n through the kit or4) misses the 5 ns clock.
 
