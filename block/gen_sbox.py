@@ -240,8 +240,7 @@ if __name__ == "__main__":
     nl = build(mod, library)
     nl.use_drive2(library or set())
     text = verilog(nl)
-    sys.argv[1] = a.out
-    tmp = sys.argv[1] + ".tmp"
+    tmp = a.out + ".tmp"
     open(tmp, "w").write(text)
-    os.replace(tmp, sys.argv[1])
-    print(f"{sys.argv[1]}: {text.count('  skedl_dr__') + text.count('  sky130_fd_sc_hd__')} cells")
+    os.replace(tmp, a.out)
+    print(f"{a.out}: {text.count('  skedl_dr__') + text.count('  sky130_fd_sc_hd__')} cells")

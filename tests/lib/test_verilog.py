@@ -77,6 +77,17 @@ def latch_steps(cell):
     return out + [("pre-null", 0, D.rail_levels(cell, null), low)]
 
 
+def run_tb(tb, outs, tmp_path):
+    """Compile the testbench lines with the models, run it: [{output: value}] per "R" line."""
+    (tmp_path / "tb.v").write_text("\n".join(tb))
+    exe = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(VERILOG), str(tmp_path / "tb.v")],
+                   check=True, capture_output=True, text=True)
+    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True)
+    lines = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("R ")]
+    return [dict(zip(outs, l[1:])) for l in lines]
+
+
 def icarus(cell, tmp_path, stimulus=None):
     ins, outs = [D.CLK] + D.input_rails(cell), D.output_rails(cell)
     tb = ["`timescale 1ns / 1ps", "module tb;", f"  reg {', '.join(ins)};",
@@ -87,13 +98,7 @@ def icarus(cell, tmp_path, stimulus=None):
         tb.append(f'    #{STEP} $display("R {label} ' + " ".join(["%b"] * len(outs)) +
                   f'", {", ".join(outs)});')
     tb += ["    $finish;", "  end", "endmodule", ""]
-    (tmp_path / "tb.v").write_text("\n".join(tb))
-    exe = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(VERILOG), str(tmp_path / "tb.v")],
-                   check=True, capture_output=True, text=True)
-    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True)
-    lines = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("R ")]
-    return [dict(zip(outs, l[1:])) for l in lines]
+    return run_tb(tb, outs, tmp_path)
 
 
 def spice_rails(cell):
@@ -148,13 +153,7 @@ def icarus_static(cell, tmp_path):
         tb.append(f'    #{STEP} $display("R {label} ' + " ".join(["%b"] * len(outs)) +
                   f'", {", ".join(outs)});')
     tb += ["    $finish;", "  end", "endmodule", ""]
-    (tmp_path / "tb.v").write_text("\n".join(tb))
-    exe = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(VERILOG), str(tmp_path / "tb.v")],
-                   check=True, capture_output=True, text=True)
-    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True)
-    lines = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("R ")]
-    return [dict(zip(outs, l[1:])) for l in lines]
+    return run_tb(tb, outs, tmp_path)
 
 
 def static_icarus_matches(cell, tmp_path):
@@ -200,13 +199,7 @@ def converter_icarus(cell, tmp_path):
                   f"    {pin} = 1'b{a}; #{STEP} CLK = 1'b{clk};")
         tb.append(f'    #{STEP} $display("R {label} %b %b", {", ".join(outs)});')
     tb += ["    $finish;", "  end", "endmodule", ""]
-    (tmp_path / "tb.v").write_text("\n".join(tb))
-    exe = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(VERILOG), str(tmp_path / "tb.v")],
-                   check=True, capture_output=True, text=True)
-    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True)
-    lines = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("R ")]
-    return [dict(zip(outs, l[1:])) for l in lines]
+    return run_tb(tb, outs, tmp_path)
 
 
 def converter_spice(cell):
