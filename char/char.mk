@@ -64,3 +64,9 @@ family: models venv
 .PHONY: foot-study
 foot-study: models venv
 	$(PY) -m char.foot_study --jobs $(JOBS)
+
+# Conditional keeper (issue 5, keeper decision): weak fixed keeper + strong keeper enabled by an
+# in-cell delayed CLK, schematic level -> reports/keeper_cond.md/.csv/.png (char/keeper_cond.py).
+.PHONY: keeper-cond
+keeper-cond: models venv
+	$(PY) -m char.keeper_cond --report reports/keeper_cond.md --csv reports/keeper_cond.csv --jobs $(JOBS)

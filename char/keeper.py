@@ -450,9 +450,34 @@ def write_report(results, glitches, nm_bound, path, secs, extra=(), currents=())
           "|---|---|---|---|"]
     for cell, (amp, code, rail) in glitches.items():
         L.append(f"| {cell} | {amp:.2f} | {amp / 1.95:.2f} | {code} on {rail} |")
+    L += cond_section(os.path.join(os.path.dirname(path), "keeper_cond.md"))
     with open(path + ".tmp", "w") as fh:
         fh.write("\n".join(L) + "\n")
     os.replace(path + ".tmp", path)
+
+
+def cond_section(cond_md):
+    """The conditional-keeper verdict, copied from reports/keeper_cond.md (its own sweep,
+    `make keeper-cond`), so this report states the keeper decision in one place."""
+    L = ["", "## Conditional keeper", "",
+         "Weak fixed keeper + strong keeper enabled tau after CLK rises by a delayed CLK generated "
+         "in the cell (thesis Fig. 5-1), and2 first, schematic level, same benches and bounds. Full "
+         "sweep, window, glitch and supply charge: reports/keeper_cond.md (regenerate: "
+         "`make keeper-cond`). Its verdict, copied when this report was generated:", ""]
+    if not os.path.exists(cond_md):
+        return L + ["(reports/keeper_cond.md not present: run `make keeper-cond`, then `make keeper`.)"]
+    text = open(cond_md).read().split("\n")
+    i = text.index("## Overlap and choice")
+    body = []
+    for line in text[i + 1:]:
+        if line.startswith("#"):
+            break
+        body.append(line)
+    while body and not body[-1]:
+        body.pop()
+    while body and not body[0]:
+        body.pop(0)
+    return L + body + [""]
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # Keeper sizing (thesis method, Ma 2006 Fig. 3-4) on SKY130, schematic level
 
-Regenerate: `make keeper` (runs `python -m char.keeper`; also writes reports/keeper.csv and reports/keeper_<cell>.png). 276 s on this machine.
+Regenerate: `make keeper` (runs `python -m char.keeper`; also writes reports/keeper.csv and reports/keeper_<cell>.png). 167 s on this machine.
 
 ## Method
 
@@ -108,3 +108,14 @@ A pulse on one low input rail, 30 ps edges and 100 ps at full amplitude, startin
 | skedl_dr__xor3_1 | 1.38 | 0.71 | {'A': 0, 'B': 0, 'C': 0} on B_T |
 | skedl_dr__s2dr_1 | 1.03 | 0.53 | {'A': 0} on A |
 | skedl_dr__latch_1 | 1.33 | 0.68 | None on D_T |
+
+## Conditional keeper
+
+Weak fixed keeper + strong keeper enabled tau after CLK rises by a delayed CLK generated in the cell (thesis Fig. 5-1), and2 first, schematic level, same benches and bounds. Full sweep, window, glitch and supply charge: reports/keeper_cond.md (regenerate: `make keeper-cond`). Its verdict, copied when this report was generated:
+
+**Overlap: yes, for inputs that arrive within the window.** Chosen for and2: weak keeper **none**, strong conditional keeper 2 x pfet_01v8_hvt W 0.42 L 0.15, delay chain 3 inverters L **0.5** (tau 530 ps at ss, 235 ps at ff). At 100 ps arrival: X_T 1.048 x, X_F 1.055 x keeperless; NM X_T 1.025 V, X_F 0.995 V (bound 0.707); the 0.8 V / 1 ns glitch spec passes inside and after the window.
+
+**Window: inputs arriving 0 - 450 ps after CLK** meet the delay bound. An input that arrives later meets the strong keeper already on and pays the full contention: at 1060 ps X_T 1.21 x, X_F 1.17 x -- outside the bound, about what the CDL's stack 2 costs at every arrival (CDL on the grid: X_T 1.23-1.25 x, X_F 1.20-1.22 x). Selection rule: both bounds at 100 ps and the glitch spec, then the widest window, then the fewest devices.
+
+The chain also sets a minimum precharge: CLKD_B rises 687 ps after CLK falls (ss); an evaluate that starts earlier finds the strong keeper still on and pays the late-input delay (the benches here use 2 ns precharge).
+
