@@ -11,6 +11,18 @@ block: cells venv
 	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	  WORK_HOME=$(BLOCK_DIR)/work NUM_CORES=$(JOBS)
 
+# Baseline: the same block without the pair-aware placement (what block/pair_place.tcl buys).
+BASE_DIR := $(BUILD)/block_baseline
+.PHONY: block-baseline
+block-baseline: cells venv
+	@mkdir -p $(BASE_DIR)
+	rm -rf $(BASE_DIR)/work
+	$(PY) block/gen_sbox.py $(BASE_DIR)/sbox_dr.v --cells "$$($(BUILD)/cmake/bin/skedl_cells --list)"
+	cd $(BASE_DIR) && TMPDIR=/tmp SKEDL_ROOT=$(CURDIR) SKEDL_BUILD=$(BUILD) SKEDL_NO_PAIR_PLACE=1 \
+	  SKEDL_BLOCK_NETLIST=$(BASE_DIR)/sbox_dr.v \
+	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  WORK_HOME=$(BASE_DIR)/work NUM_CORES=$(JOBS)
+
 # Route trial: every library cell once, through the same flow (finds pins the router cannot reach).
 ROUTE_TRIAL_DIR := $(BUILD)/route_trial
 .PHONY: route-trial
@@ -29,7 +41,8 @@ BLOCK_FINAL := $(BLOCK_DIR)/work/results/sky130hd/sbox_dr/base/6_final.v
 block-sim: venv
 	$(PY) block/sim_sbox.py $(BLOCK_FINAL)
 
-# reports/block.md, block_pairs.csv, block.png from the finished flow (three corners).
+# reports/block.md, block_pairs.csv, block.png from the finished flow (three corners), with the
+# baseline's pair figures.
 .PHONY: block-report
 block-report: venv
-	$(PY) block/report_block.py $(BLOCK_DIR)/work
+	$(PY) block/report_block.py $(BLOCK_DIR)/work --baseline $(BASE_DIR)/work

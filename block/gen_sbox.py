@@ -2,7 +2,8 @@
 outputs through the full adder and MAJ3), as a structural Verilog netlist of Skedl cells.
 
     x[3:0], k[3:0] (single rail) -> s2dr converters -> xor2 (key) -> S-box logic -> latch -> q
-    q pairs -> cnor (active-low done per pair) -> kit or4 -> done_n (low once every pair is valid)
+    q pairs -> cnor (active-low done per pair) -> kit nor2/nand2 tree -> done_n (low once every pair
+    is valid; two fast kit stages where one or4 cost 1.1 ns at ss)
     CLK -> clkbuf (precharge clock driver) -> every precharged cell
 
 The S-box is mapped by Yosys/ABC onto AND/OR/XOR/MUX/AOI3/OAI3 and their complements; in
@@ -40,13 +41,16 @@ def sbox_verilog():
 
 def map_sbox(library=None):
     """Yosys + ABC mapping of the S-box onto the gates whose Skedl cell is in `library` (all if
-    None); returns the JSON netlist module."""
+    None); returns the JSON netlist module. ABC maps for delay (map -D after choice computation):
+    3 gate levels and 17 gates, where ABC's default script gives 4 levels and 18 gates (the
+    fourth level cost the ss corner its setup slack at the output latch)."""
     gates = [g.strip("$_") for g, v in GATES.items() if library is None or LIB + v[0] in library]
     with tempfile.TemporaryDirectory(dir="/tmp") as d:
-        src, out = os.path.join(d, "sbox.v"), os.path.join(d, "sbox.json")
+        src, out, script = (os.path.join(d, f) for f in ("sbox.v", "sbox.json", "abc.scr"))
         open(src, "w").write(sbox_verilog())
+        open(script, "w").write("strash\ndch\nmap -D 1\n")
         subprocess.run(["yosys", "-q", "-p", f"read_verilog {src}; synth -flatten -top sbox; "
-                        f"abc -g {','.join(gates)}; opt_clean; "
+                        f"abc -g {','.join(gates)} -script {script}; opt_clean; "
                         f"write_json {out}"], check=True, env={**os.environ, "TMPDIR": "/tmp"})
         return json.load(open(out))["modules"]["sbox"]
 
@@ -88,27 +92,28 @@ class Netlist:
     def cell(self, kind, pins):
         self.cells.append([kind, pins])
 
-    def use_drive2(self, library):
-        """Per kind with a _2 in `library`: the instance whose outputs load the most pins."""
+    def use_drive2(self, library, fanout_2=4):
+        """Drive 2 where the load needs it: every instance whose outputs drive `fanout_2` or more
+        pins, and per kind the instance with the largest fanout (so every _2 of `library`
+        appears). A kind keeps at least one _1 (its smallest-fanout instance); a kind used once
+        keeps its _1."""
         load = {}
         for _, pins in self.cells:
             for p, w in pins.items():
                 load[w] = load.get(w, 0) + 1
-        best, count = {}, {}
+        by_kind = {}
         for c in self.cells:
-            count[c[0]] = count.get(c[0], 0) + 1
-        for c in self.cells:
-            if count[c[0]] < 2:   # a kind used once keeps its _1 (every cell should appear)
-                continue
             kind = c[0]
-            two = kind[:-1] + "2"
-            if not kind.endswith("_1") or two not in library:
+            if kind.endswith("_1") and kind[:-1] + "2" in library:
+                fan = sum(load[w] - 1 for p, w in c[1].items() if p.split("_")[0] in ("X", "Y", "Q", "SUM", "COUT"))
+                by_kind.setdefault(kind, []).append((fan, c))
+        for kind, insts in by_kind.items():
+            if len(insts) < 2:
                 continue
-            fan = sum(load[w] - 1 for p, w in c[1].items() if p.split("_")[0] in ("X", "Y", "Q", "SUM", "COUT"))
-            if kind not in best or fan > best[kind][0]:
-                best[kind] = (fan, c)
-        for _, c in best.values():
-            c[0] = c[0][:-1] + "2"
+            insts.sort(key=lambda fc: fc[0])
+            for i, (fan, c) in enumerate(insts):
+                if i > 0 and (fan >= fanout_2 or i == len(insts) - 1):
+                    c[0] = kind[:-1] + "2"
 
     @property
     def insts(self):
@@ -165,8 +170,9 @@ def build(mod, library=None):
             progress = True
         if not progress:
             raise SystemExit("S-box netlist has a loop or an unknown driver")
-    # Outputs: dual-rail latch per S-box bit, completion NOR per pair, one kit or4:
-    # done_n (active low) falls only when every pair is valid (every cnor Y low).
+    # Outputs: dual-rail latch per S-box bit, completion NOR per pair, then
+    # done = NAND(NOR(Y0, Y1), NOR(Y2, Y3)) from kit cells: done_n (active low) falls only when
+    # every pair is valid (every cnor Y low).
     done_n = []
     for i, b in enumerate(ports["y"]["bits"]):
         t, f = rails(b)
@@ -175,15 +181,17 @@ def build(mod, library=None):
         nl.wires.append(dn)
         nl.cell(LIB + "cnor_1", {"A_T": f"q_t[{i}]", "A_F": f"q_f[{i}]", "Y": dn, **pwr})
         done_n.append(dn)
-    nl.wires.append("done_or")
-    nl.cell("sky130_fd_sc_hd__or4_1", {"A": done_n[0], "B": done_n[1], "C": done_n[2], "D": done_n[3],
-                                        "X": "done_or"})
+    nl.wires += ["done01", "done23", "done_or"]
+    nl.cell("sky130_fd_sc_hd__nor2_1", {"A": done_n[0], "B": done_n[1], "Y": "done01"})
+    nl.cell("sky130_fd_sc_hd__nor2_1", {"A": done_n[2], "B": done_n[3], "Y": "done23"})
+    nl.cell("sky130_fd_sc_hd__nand2_1", {"A": "done01", "B": "done23", "Y": "done_or"})
     # done_n leaves through a Skedl buffer (the clock driver's _1 here; CLK takes the strongest)
     nl.cell(LIB + "clkbuf_1", {"A": "done_or", "X": "done_n", **pwr})
-    # Checksum of the S-box outputs: full adder y0 + y1 + y2 (SUM = xor3, COUT = maj3: the
-    # library's full adder is these two cells), MAJ3 (y1, y2, y3), AO21 (y0 y1 + y3) and
-    # OA21 ((y2 + y3) y0).
-    y = [rails(b) for b in ports["y"]["bits"]]
+    # Checksum of the latched S-box outputs q: full adder q0 + q1 + q2 (SUM = xor3, COUT = maj3:
+    # the library's full adder is these two cells), MAJ3 (q1, q2, q3), AO21 (q0 q1 + q3) and
+    # OA21 ((q2 + q3) q0). Taken after the latch so that the checksum's six loads sit off the
+    # S-box's critical path to the latch.
+    y = [(f"q_t[{i}]", f"q_f[{i}]") for i in range(len(ports["y"]["bits"]))]
     abc = {"A_T": y[0][0], "A_F": y[0][1], "B_T": y[1][0], "B_F": y[1][1], "C_T": y[2][0], "C_F": y[2][1],
            "CLK": "clk_p"}
     if library is None or LIB + "xor3_1" in library:

@@ -86,11 +86,45 @@ def drc_count(rep_dir):
     return len(re.findall(r"violation type", text, re.I))
 
 
+def pair_placement(log_dir):
+    """(modelled sum |L_t - L_f| before, after, moves) from the pair placement's log line."""
+    text = open(os.path.join(log_dir, "3_5_place_dp.log")).read()
+    m = re.search(r"Skedl pair placement: (\d+) pairs, (\d+) moves, sum \|L_t - L_f\| ([\d.]+) -> ([\d.]+) um", text)
+    if not m:
+        raise SystemExit("3_5_place_dp.log: no pair placement line (block/pair_place.tcl did not run?)")
+    return float(m.group(3)), float(m.group(4)), int(m.group(2))
+
+
+def pair_diodes(def_path):
+    """{net: antenna diodes on it} for every net of the final DEF that has one."""
+    text = open(def_path).read()
+    nets = text[text.index("\nNETS"):]
+    out = {}
+    for m in re.finditer(r"^    - (\S+) (.*?);\s*$", nets, re.M | re.S):
+        n = len(re.findall(r"\( \S+ DIODE \)", m.group(2)))
+        if n:
+            out[m.group(1).replace("\\", "")] = n
+    return out
+
+
 def picture(src, dst, width=560):
     from PIL import Image
     im = Image.open(src).convert("RGB")
     im.thumbnail((width, width))
     im.convert("P", palette=Image.ADAPTIVE, colors=48).save(dst, optimize=True)
+
+
+def pair_stats(pr):
+    """(max |dC| fF, mean |dC| fF, max %, mean %) over [(base, t, f, C_t, C_f)] (pF in)."""
+    diff = [abs(ct - cf) * 1e3 for _, _, _, ct, cf in pr]
+    pct = [abs(ct - cf) / max(ct, cf) * 100 if max(ct, cf) else 0.0 for _, _, _, ct, cf in pr]
+    return max(diff), sum(diff) / len(diff), max(pct), sum(pct) / len(pct)
+
+
+def routed_pairs(work, design="sbox_dr"):
+    """Pairs of a finished run at tt: [(base, t, f, C_t, C_f)] (wire pF)."""
+    res = os.path.join(work, "results", "sky130hd", design, "base")
+    return pairs(wire_caps(corner_run(res, CORNERS[0])))
 
 
 def main(argv=None):
@@ -100,6 +134,8 @@ def main(argv=None):
     ap.add_argument("--md", default=os.path.join(ROOT, "reports", "block.md"))
     ap.add_argument("--csv", default=os.path.join(ROOT, "reports", "block_pairs.csv"))
     ap.add_argument("--png", default=os.path.join(ROOT, "reports", "block.png"))
+    ap.add_argument("--baseline", help="WORK_HOME of the same block without pair placement "
+                    "(make block-baseline): its pair figures go into the report")
     a = ap.parse_args(argv)
     res = os.path.join(a.work, "results", "sky130hd", a.design, "base")
     rep = os.path.join(a.work, "reports", "sky130hd", a.design, "base")
@@ -114,6 +150,9 @@ def main(argv=None):
         counts[m] = counts.get(m, 0) + 1
     area = re.search(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", tt)
     drc = drc_count(rep)
+    logs = os.path.join(a.work, "logs", "sky130hd", a.design, "base")
+    pp_before, pp_after, pp_moves = pair_placement(logs)
+    diodes = pair_diodes(os.path.join(res, "6_final.def"))
     mis = [(b, t, f, ct, cf, abs(ct - cf) / max(ct, cf) * 100 if max(ct, cf) else 0.0)
            for b, t, f, ct, cf in pr]
     with open(a.csv, "w", newline="") as fh:
@@ -130,7 +169,7 @@ def main(argv=None):
                  not re.search(r"__(tap|fill|decap|tapvpwrvgnd)", k)}
     phys = sum(v for k, v in counts.items() if re.search(r"__(tap|fill|decap|tapvpwrvgnd)", k))
     L = ["# Routed dual-rail S-box block", "",
-         "Regenerate: `make block block-report` (ORFS sky130hd, block/config.mk; this file from",
+         "Regenerate: `make block block-baseline block-report` (ORFS sky130hd, block/config.mk; this file from",
          "block/report_block.py; pairs in reports/block_pairs.csv).", "",
          f"- Design area {area.group(1)} um^2 ({area.group(2)} % utilization of the core); "
          f"route DRC violations: {drc}.",
@@ -138,10 +177,21 @@ def main(argv=None):
          f"- Kit logic cells: {sum(kit_logic.values())} ({', '.join(f'{k[16:]} {v}' for k, v in sorted(kit_logic.items()))}); "
          f"taps, fill and decap: {phys}.", "",
          "## Routed t/f wire capacitance (OpenRCX SPEF, tt)", "",
+         f"Pair-aware placement (block/pair_place.tcl): {pp_moves} moves; modelled sum of "
+         f"|L_t - L_f| over the pairs {pp_before:.1f} -> {pp_after:.1f} um. Antenna diodes on pair nets: "
+         + (", ".join(f"{b} {diodes.get(t, 0)}/{diodes.get(f, 0)}" for b, t, f, _, _ in pr
+                      if diodes.get(t) or diodes.get(f)) or "none") + " (t/f; block/pair_antenna.tcl).", "",
          f"{len(mis)} pairs; |C_t - C_f|: max {max(diff):.3f} fF, mean {sum(diff) / len(diff):.3f} fF; "
          f"mismatch max {max(pct):.1f} %, mean {sum(pct) / len(pct):.1f} % "
          "(wire only; pin capacitance is matched by the cells, reports/cells.md).", "",
-         "| pair | C_t fF | C_f fF | mismatch |", "|---|---|---|---|"]
+         ]
+    if a.baseline:
+        base = routed_pairs(a.baseline, a.design)
+        bx, ox = pair_stats(base), pair_stats(pr)
+        L += ["| placement | pairs | max abs(C_t - C_f) fF | mean fF | max % | mean % |", "|---|---|---|---|---|---|",
+              f"| flow only (make block-baseline) | {len(base)} | {bx[0]:.3f} | {bx[1]:.3f} | {bx[2]:.1f} | {bx[3]:.1f} |",
+              f"| with pair placement (this block) | {len(pr)} | {ox[0]:.3f} | {ox[1]:.3f} | {ox[2]:.1f} | {ox[3]:.1f} |", ""]
+    L += ["| pair | C_t fF | C_f fF | mismatch |", "|---|---|---|---|"]
     for b, t, f, ct, cf, p in sorted(mis, key=lambda m: -m[5])[:12]:
         L.append(f"| {b} | {ct * 1e3:.3f} | {cf * 1e3:.3f} | {p:.1f} % |")
     L += ["", "(the 12 worst; all pairs in the CSV)", "",

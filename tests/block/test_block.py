@@ -62,3 +62,49 @@ def test_routed_block_is_drc_clean_and_uses_every_cell():
 def test_routed_block_matches_the_model():
     lines, pairs = sim_sbox.simulate(str(RESULTS / "6_final.v"), [str(ROOT / "verilog" / "skedl_dr.v")])
     assert len(lines) == 512 and sim_sbox.check(lines, pairs) == []
+
+
+# Pairs, antenna diodes and timing of the routed block (block/pair_place.tcl,
+# block/pair_antenna.tcl, reports/block.md). One OpenROAD STA run per corner.
+sys.path.insert(0, str(ROOT / "block"))
+import report_block  # noqa: E402
+
+WORK = BUILD / "block" / "work"
+LOGS = WORK / "logs" / "sky130hd" / "sbox_dr" / "base"
+
+
+@pytest.fixture(scope="module")
+def sta():
+    return {c: report_block.corner_run(str(RESULTS), c) for c in report_block.CORNERS}
+
+
+def test_pair_placement_halves_the_modelled_mismatch():
+    before, after, moves = report_block.pair_placement(str(LOGS))
+    assert moves > 0 and after <= 0.5 * before, (before, after)
+
+
+def test_routed_pairs_within_the_block_bound(sta):
+    # Placement-level matching only (the router does not pair the rails yet): the flow alone
+    # gives a mean mismatch of 38-42 % on this block (make block-baseline), pair placement
+    # 20-28 % over the netlist variants tried this session; the bound is 35 % mean. Not the
+    # balance target (open in issue 9).
+    pr = report_block.pairs(report_block.wire_caps(sta["tt_025C_1v80"]))
+    max_ff, mean_ff, max_pct, mean_pct = report_block.pair_stats(pr)
+    assert len(pr) >= 40
+    assert mean_pct <= 35.0, (mean_pct, max_ff)
+
+
+def test_antenna_diodes_come_in_pairs():
+    diodes = report_block.pair_diodes(str(RESULTS / "6_final.def"))
+    swap = {"t": "f", "f": "t"}
+    for net, n in diodes.items():
+        m = re.match(r"^(.*)_([tf])((?:\[\d+\])?)$", net)
+        if m:
+            partner = f"{m.group(1)}_{swap[m.group(2)]}{m.group(3)}"
+            assert diodes.get(partner, 0) == n, (net, n, partner, diodes.get(partner, 0))
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+def test_setup_met_at_every_corner(sta, corner):
+    crit = report_block.critical(sta[corner])
+    assert crit["slack"] >= 0 and crit["met"] == "MET", crit

@@ -22,7 +22,10 @@ make test   # runs every check
   ff_n40C_1v95 must leave the quiet output rail below 10 % VDD.
 - The S-box block (`make block`, run by `make test`): the PRESENT S-box + key XOR mapped onto
   every library cell, placed and routed by OpenROAD-flow-scripts with 0 route DRC violations,
-  and its routed netlist simulates all 256 (x, k) combinations correctly (Icarus).
+  and its routed netlist simulates all 256 (x, k) combinations correctly (Icarus). Setup is met
+  at tt, ss and ff (5 ns clock, routed parasitics). Pair-aware placement halves the modelled
+  t/f length mismatch, the routed t/f wire-capacitance mismatch is at most **35 % mean** (the
+  flow alone gives about 40 %), and antenna diodes come in pairs (same count on both rails).
 
 ## Other targets (long sweeps and views; their small outputs are committed)
 | target | writes |
@@ -36,7 +39,7 @@ make test   # runs every check
 | `make reports/and2.md reports/cells.md` | the layout reports |
 | `make datasheets` | build/datasheets/<cell>.pdf |
 | `make bench-gds` | a 1,000,000-rectangle GDS: time and peak memory |
-| `make block block-sim block-report` | the S-box block through OpenROAD-flow-scripts, its 256-combination simulation, reports/block.md (+ block_pairs.csv, block.png) |
+| `make block block-sim block-baseline block-report` | the S-box block through OpenROAD-flow-scripts, its 256-combination simulation, the same block without pair placement, reports/block.md (+ block_pairs.csv, block.png) |
 | `make route-trial` | every library cell once through the same flow (router access) |
 | `make foot-study` | reports/foot_study.md: floating vs precharged CLK feet (schematic NED) |
 
