@@ -45,6 +45,16 @@ def node_type(cell, rail):
     return f"{F.base(cell)}.{rail}"
 
 
+def worst_delays(recs):
+    """({rail: worst evaluate delay}, [failures]) over cycle records."""
+    bad = [f for r in recs for f in r["fails"]]
+    out = {}
+    for r in recs:
+        for rail, d in r.get("delays", {}).items():
+            out[rail] = max(out.get(rail, -1), d)
+    return out, bad
+
+
 def delays_ss(cell, **variant):
     """{rail: worst evaluate delay (s)} at ss_100C_1v60 over all codes."""
     b = F.DRBench(cell, "ss", **variant)
@@ -52,12 +62,7 @@ def delays_ss(cell, **variant):
         seq = F.codes(cell)
         kw = {"modes": ["late"] * len(seq)} if F.kind(cell) == "latch" else {}
         recs = F.cycle_records(b, seq, t_pre=2e-9, t_eval=2e-9, **kw)
-        bad = [f for r in recs for f in r["fails"]]
-        out = {}
-        for r in recs:
-            for rail, d in r.get("delays", {}).items():
-                out[rail] = max(out.get(rail, -1), d)
-        return out, bad
+        return worst_delays(recs)
     finally:
         b.close()
 

@@ -6,8 +6,9 @@ Topology (derived from cdl/<cell>.cdl; every keeper device of the CDL is removed
 dynamic node D with output X):
   weak fixed keeper   none | `sL` one pfet_01v8_hvt W 0.42 L (gate X) | `kN` N pfet_01v8_hvt
                       W 0.42 L 0.15 in series (gates X), as in char.family_bench stack_n
-  strong conditional  pfet_01v8_hvt W ws L 0.15 (gate X, drain D) in series with pfet_01v8_hvt
-                      W ws L 0.15 (gate CLKD_B, source VPWR)
+  strong conditional  pfet_01v8_hvt W ws L 0.15 (gate CLKD_B, drain D) in series with
+                      pfet_01v8_hvt W ws L 0.15 (gate X, source VPWR) (order clk_at_node, the
+                      chosen one; x_at_node swaps the two devices and is measured for comparison)
   delay chain (one per cell, shared by all nodes): CLK -> 3 inverters (nfet_01v8 W 0.42,
                       pfet_01v8 W 0.42, both L lc) -> CLKD_B. CLKD_B falls tau after CLK rises:
                       the strong keeper is on from tau after CLK rises, while X is low.
@@ -116,12 +117,7 @@ def delays(cell, t_in, path=None, **variant):
     b = F.DRBench(cell, "ss", netlist_path=path, **variant)
     try:
         recs = F.cycle_records(b, F.codes(cell), t_pre=2e-9, t_eval=2e-9, t_in=t_in)
-        bad = [f for r in recs for f in r["fails"]]
-        out = {}
-        for r in recs:
-            for rail, d in r.get("delays", {}).items():
-                out[rail] = max(out.get(rail, -1), d)
-        return out, bad
+        return K.worst_delays(recs)
     finally:
         b.close()
 
