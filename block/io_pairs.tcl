@@ -12,6 +12,8 @@ foreach bt [$block getBTerms] {
   }
 }
 set half [expr {([llength $names] + 1) / 2}]
-set_io_pin_constraint -region top:* -pin_names [concat {*}[lrange $names 0 [expr {$half - 1}]]]
-set_io_pin_constraint -region bottom:* -pin_names [concat {*}[lrange $names $half end]]
+set top [concat {*}[lrange $names 0 [expr {$half - 1}]]]
+set bottom [concat {*}[lrange $names $half end]]
+if { $top ne {} } { set_io_pin_constraint -region top:* -pin_names $top }
+if { $bottom ne {} } { set_io_pin_constraint -region bottom:* -pin_names $bottom }
 foreach pair $names { set_io_pin_constraint -group -order -pin_names $pair }
