@@ -232,10 +232,7 @@ void build_a21o_layout(Library& lib, const std::string& name, bool dual, const F
   const Coord xy0 = d2 ? kLandXy2 - 170 : 765, xy1 = d2 ? kLandXy2 + 170 : 935;
   pin("X_T", left.abs(kX - 85, xy0, kLandX + 85, xy1), PinDir::Output);
   pin("X_F", right.abs(kX - 85, xy0, kLandX + 85, xy1), PinDir::Output);
-  c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});
-  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
-  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
-  c.add_pin({"VPWR", layer("met1"), {0, 2480, W, 2960}, PinDir::InOut, PinUse::Power, true});
+  add_supply_pins(c, W);
 }
 
 namespace {

@@ -164,10 +164,7 @@ void build_and2_layout(Library& lib, const std::string& name, const Faults& f, b
   pin("CLK", right.abs(-325, 780, 325, 1200), PinDir::Input, PinUse::Clock);
   pin("X_T", left.abs(kXc - 85, 870, kXc + 85, 1810), PinDir::Output);
   pin("X_F", right.abs(kXc - 85, 870, kXc + 85, 1810), PinDir::Output);
-  c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});
-  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
-  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
-  c.add_pin({"VPWR", layer("met1"), {0, 2480, W, 2960}, PinDir::InOut, PinUse::Power, true});
+  add_supply_pins(c, W);
 }
 
 namespace {

@@ -67,10 +67,7 @@ void build(Library& lib, const Faults&) {
   draw_frame(c, W, {});
   c.add_pin({"A", layer("li1"), {kGA - 85, 780, kGA + 85, 1200}, PinDir::Input, PinUse::Signal, false});
   c.add_pin({"X", layer("li1"), {kX - 85, 280, kX + 85, 2440}, PinDir::Output, PinUse::Signal, false});
-  c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});
-  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
-  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
-  c.add_pin({"VPWR", layer("met1"), {0, 2480, W, 2960}, PinDir::InOut, PinUse::Power, true});
+  add_supply_pins(c, W);
 }
 
 const Register reg({"skedl_dr__clkbuf_2", build, {}});

@@ -51,10 +51,7 @@ void build(Library& lib, const Faults&) {
   c.add_pin({"A_T", layer("li1"), h.pad_li(2, kRowA), PinDir::Input, PinUse::Signal, false});
   c.add_pin({"A_F", layer("li1"), h.pad_li(3, kRowB), PinDir::Input, PinUse::Signal, false});
   c.add_pin({"Y", layer("li1"), {1985, 280, 2155, 1310}, PinDir::Output, PinUse::Signal, false});
-  c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});
-  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
-  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
-  c.add_pin({"VPWR", layer("met1"), {0, 2480, W, 2960}, PinDir::InOut, PinUse::Power, true});
+  add_supply_pins(c, W);
 }
 
 const Register reg({"skedl_dr__cnor_1", build, {}});

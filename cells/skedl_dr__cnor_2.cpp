@@ -97,10 +97,7 @@ void build(Library& lib, const Faults&) {
   c.add_pin({"A_T", layer("li1"), {145, 400, 315, pb.y1}, PinDir::Input, PinUse::Signal, false});
   c.add_pin({"A_F", layer("li1"), {3365, 400, kG[8] + 85, 620}, PinDir::Input, PinUse::Signal, false});
   c.add_pin({"Y", layer("li1"), {605, 400, kR[2] + 85, 620}, PinDir::Output, PinUse::Signal, false});
-  c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});
-  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
-  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
-  c.add_pin({"VPWR", layer("met1"), {0, 2480, W, 2960}, PinDir::InOut, PinUse::Power, true});
+  add_supply_pins(c, W);
 }
 
 const Register reg({"skedl_dr__cnor_2", build, {}});

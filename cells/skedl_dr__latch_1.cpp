@@ -164,10 +164,7 @@ void build_latch_layout(Library& lib, const std::string& name, int drive) {
     pin("Q" + s, h->abs(kQ - 85, 700, kQ + 125, 1900), PinDir::Output);
   }
   pin("CLK", right.abs(-315, 1565, 315, kPinTop), PinDir::Input, PinUse::Clock);
-  c.add_pin({"VGND", layer("met1"), {0, -240, kW, 240}, PinDir::InOut, PinUse::Ground, true});
-  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
-  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
-  c.add_pin({"VPWR", layer("met1"), {0, 2480, kW, 2960}, PinDir::InOut, PinUse::Power, true});
+  add_supply_pins(c, kW);
 }
 
 namespace {

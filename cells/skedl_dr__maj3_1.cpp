@@ -203,10 +203,7 @@ void build_maj3_layout(Library& lib, const std::string& name, int drive) {
     pin("CLK", right.abs(kD2P.clk_x0, 1445, kPadClk + 85, 1615), PinDir::Input, PinUse::Clock);
   else
     pin("CLK", right.abs(kPadClk - 85, 1445, kPadClk + 85, pad_y1(kRowB) + 5), PinDir::Input, PinUse::Clock);
-  c.add_pin({"VGND", layer("met1"), {0, -240, kW, 240}, PinDir::InOut, PinUse::Ground, true});
-  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
-  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
-  c.add_pin({"VPWR", layer("met1"), {0, 2480, kW, 2960}, PinDir::InOut, PinUse::Power, true});
+  add_supply_pins(c, kW);
 }
 
 namespace {

@@ -177,10 +177,7 @@ void build_mux2_layout(Library& lib, const std::string& name, int drive) {
   pin("S_F", right.abs(kSf - 85, land_y0, 1465, land_y1), PinDir::Input);
   pin("S_T", right.abs(1755, land_y0, kSt + 85, land_y1), PinDir::Input);
   pin("CLK", right.abs(-85, 1445, 85, pad_y1(kRowB) + 5), PinDir::Input, PinUse::Clock);
-  c.add_pin({"VGND", layer("met1"), {0, -240, kW, 240}, PinDir::InOut, PinUse::Ground, true});
-  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
-  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
-  c.add_pin({"VPWR", layer("met1"), {0, 2480, kW, 2960}, PinDir::InOut, PinUse::Power, true});
+  add_supply_pins(c, kW);
 }
 
 namespace {

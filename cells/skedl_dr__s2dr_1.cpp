@@ -148,10 +148,7 @@ void build_s2dr_layout(Library& lib, const std::string& name, int drive) {
   pin("CLK", right.abs(kClkPin - 85, 765, kClkPin + 85, 1275), PinDir::Input, PinUse::Clock);
   pin("X_T", left.abs(kX - 85, 280, kX + 85, 2440), PinDir::Output);
   pin("X_F", right.abs(kX - 85, 280, kX + 85, 2440), PinDir::Output);
-  c.add_pin({"VGND", layer("met1"), {0, -240, W, 240}, PinDir::InOut, PinUse::Ground, true});
-  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
-  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
-  c.add_pin({"VPWR", layer("met1"), {0, 2480, W, 2960}, PinDir::InOut, PinUse::Power, true});
+  add_supply_pins(c, W);
 }
 
 namespace {

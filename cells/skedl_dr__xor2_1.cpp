@@ -158,10 +158,7 @@ void build_xor2_layout(Library& lib, const std::string& name, int drive) {
   pin("CLK", right.abs(kPadClk - 85, land0, kPadClk + 85, land1), PinDir::Input, PinUse::Clock);
   pin("X_T", left.abs(kX + 15, 1030, kX + 185, pad_y1(kRowA)), PinDir::Output);
   pin("X_F", right.abs(kX + 15, 1030, kX + 185, pad_y1(kRowA)), PinDir::Output);
-  c.add_pin({"VGND", layer("met1"), {0, -240, kW, 240}, PinDir::InOut, PinUse::Ground, true});
-  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
-  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
-  c.add_pin({"VPWR", layer("met1"), {0, 2480, kW, 2960}, PinDir::InOut, PinUse::Power, true});
+  add_supply_pins(c, kW);
 }
 
 namespace {

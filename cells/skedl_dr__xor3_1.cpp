@@ -184,10 +184,7 @@ void build(Library& lib) {
   pin("C_T", right.abs(kCt - 85, 1445, kCt + 85, 1875), PinDir::Input);
   pin("C_F", left.abs(kQ - 85, 1245, kQ + 85, 1875), PinDir::Input);
   pin("CLK", right.abs(kClkPin - 85, 1445, kClkPin + 85, pad_y1(kRowB) + 5), PinDir::Input, PinUse::Clock);
-  c.add_pin({"VGND", layer("met1"), {0, -240, kW, 240}, PinDir::InOut, PinUse::Ground, true});
-  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
-  c.add_pin({"VPB", layer("nwell"), {145, 2635, 315, 2805}, PinDir::InOut, PinUse::Power, false});
-  c.add_pin({"VPWR", layer("met1"), {0, 2480, kW, 2960}, PinDir::InOut, PinUse::Power, true});
+  add_supply_pins(c, kW);
 }
 const Register reg({"skedl_dr__xor3_1", [](Library& lib, const Faults&) { build(lib); }, {}});
 }  // namespace

@@ -196,4 +196,12 @@ void draw_frame(Cell& c, Coord w, const std::vector<std::pair<Coord, Coord>>& hv
   c.set_property("LEFsymmetry", "X Y R90");
 }
 
+void add_supply_pins(Cell& c, Coord w) {
+  c.add_pin({"VGND", layer("met1"), {0, -kRailMet1, w, kRailMet1}, PinDir::InOut, PinUse::Ground, true});
+  c.add_pin({"VNB", layer("pwell"), {145, -85, 315, 85}, PinDir::InOut, PinUse::Ground, false});
+  c.add_pin({"VPB", layer("nwell"), {145, kHeight - 85, 315, kHeight + 85}, PinDir::InOut, PinUse::Power, false});
+  c.add_pin({"VPWR", layer("met1"), {0, kHeight - kRailMet1, w, kHeight + kRailMet1}, PinDir::InOut,
+             PinUse::Power, true});
+}
+
 }  // namespace skedl::place

@@ -87,4 +87,8 @@ class Half {
 // cell `width` nm wide; `hvt_x` lists keeper gate spans (half coords x0, x1) for hvtp.
 void draw_frame(Cell& cell, Coord width, const std::vector<std::pair<Coord, Coord>>& hvt_x);
 
+// The supply pins of a cell `width` nm wide, as the kit's cells have them: VGND and VPWR on the
+// met1 rails (abutting, LEF "shape ABUTMENT"), VNB and VPB as small pwell / nwell labels.
+void add_supply_pins(Cell& cell, Coord width);
+
 }  // namespace skedl::place
