@@ -14,20 +14,10 @@ proc skedl_diodes { net master } {
   return $out
 }
 
-proc skedl_pair_antenna { } {
-  set block [ord::get_db_block]
-  set diode_master sky130_fd_sc_hd__diode_2
-  set pair_nets [get_nets {*_t *_f}]
-  set internal {}
-  foreach net $pair_nets {
-    if { [llength [get_ports -quiet [get_full_name $net]]] == 0 } { lappend internal $net }
-  }
-  foreach net $internal { unset_dont_touch $net }
-
-  puts "Repair antennas (pairs balanced)..."
-  repair_antennas -iterations $::env(MAX_REPAIR_ANTENNAS_ITER_GRT)
-
-  global_route -start_incremental
+# Give both rails of every pair the same number of diodes: the rail with fewer gets copies of
+# the other's extra ones, each placed on its twin (detailed placement legalizes them after).
+# Returns the number added.
+proc skedl_balance_diodes { block diode_master } {
   set added 0
   set master [[ord::get_db] findMaster $diode_master]
   foreach net [$block getNets] {
@@ -36,7 +26,6 @@ proc skedl_pair_antenna { } {
     if { $partner == "NULL" } { continue }
     set dt [skedl_diodes $net $diode_master]
     set df [skedl_diodes $partner $diode_master]
-    # the rail with fewer diodes gets copies of the other rail's extra ones, each beside its twin
     if { [llength $dt] < [llength $df] } {
       set few $net; set many $df; set n [expr {[llength $df] - [llength $dt]}]
     } else {
@@ -52,6 +41,24 @@ proc skedl_pair_antenna { } {
       [$inst findITerm DIODE] connect $few
     }
   }
+  return $added
+}
+
+proc skedl_pair_antenna { } {
+  set block [ord::get_db_block]
+  set diode_master sky130_fd_sc_hd__diode_2
+  set pair_nets [get_nets {*_t *_f}]
+  set internal {}
+  foreach net $pair_nets {
+    if { [llength [get_ports -quiet [get_full_name $net]]] == 0 } { lappend internal $net }
+  }
+  foreach net $internal { unset_dont_touch $net }
+
+  puts "Repair antennas (pairs balanced)..."
+  repair_antennas -iterations $::env(MAX_REPAIR_ANTENNAS_ITER_GRT)
+
+  global_route -start_incremental
+  set added [skedl_balance_diodes $block $diode_master]
   global_connect
   detailed_placement
   check_placement -verbose
@@ -62,4 +69,5 @@ proc skedl_pair_antenna { } {
   check_antennas -report_file $::env(REPORTS_DIR)/grt_antennas.log
 }
 
-skedl_pair_antenna
+# tests/block sources this file with skedl_pair_antenna_procs_only set, for the procs alone.
+if { ![info exists ::skedl_pair_antenna_procs_only] } { skedl_pair_antenna }

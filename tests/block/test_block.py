@@ -108,3 +108,39 @@ def test_antenna_diodes_come_in_pairs():
 def test_setup_met_at_every_corner(sta, corner):
     crit = report_block.critical(sta[corner])
     assert crit["slack"] >= 0 and crit["met"] == "MET", crit
+
+
+BALANCE_TCL = """read_db {odb}
+set ::skedl_pair_antenna_procs_only 1
+source {root}/block/pair_antenna.tcl
+set block [ord::get_db_block]
+set master [[ord::get_db] findMaster sky130_fd_sc_hd__diode_2]
+foreach net [$block getNets] {{ $net setDoNotTouch 0 }}   ;# as skedl_pair_antenna releases them
+set pairs {{}}
+foreach net [$block getNets] {{
+  if {{ [regexp {{^(n\\d+)_t$}} [$net getName] -> base] }} {{ lappend pairs $base }}
+}}
+set pairs [lsort $pairs]
+set anchor [lindex [$block getInsts] 0]
+# planted: one diode on the t rail of the first pair, two on the f rail of the second
+foreach {{net k}} [list [lindex $pairs 0]_t 1 [lindex $pairs 1]_f 2] {{
+  for {{ set i 0 }} {{ $i < $k }} {{ incr i }} {{
+    set d [odb::dbInst_create $block $master "PLANT_${{net}}_$i"]
+    $d setLocation {{*}}[$anchor getLocation]
+    $d setPlacementStatus PLACED
+    [$d findITerm DIODE] connect [$block findNet $net]
+  }}
+}}
+puts "ADDED [skedl_balance_diodes $block sky130_fd_sc_hd__diode_2]"
+foreach base [lrange $pairs 0 1] {{
+  puts "PAIR $base [llength [skedl_diodes [$block findNet ${{base}}_t] sky130_fd_sc_hd__diode_2]] \\
+[llength [skedl_diodes [$block findNet ${{base}}_f] sky130_fd_sc_hd__diode_2]]"
+}}
+"""
+
+
+def test_a_planted_single_rail_diode_gets_its_partner():
+    out = report_block.openroad(BALANCE_TCL.format(odb=RESULTS / "5_1_grt.odb", root=ROOT))
+    assert re.search(r"^ADDED 3$", out, re.M), out[-2000:]
+    got = re.findall(r"^PAIR (\S+)\s+(\d+)\s+(\d+)$", out, re.M)
+    assert [(t, f) for _, t, f in got] == [("1", "1"), ("2", "2")], got
