@@ -37,8 +37,8 @@ proc skedl_pairs { block } {
 }
 
 namespace eval skedl_pp {
-  # Shapes of terminal `key` for its instance at (x, y, orient); kept in R0 cell coordinates.
-  proc pin_at { key x y orient } {
+  # Placed shapes of terminal `key`, its cell where place() has it now (offsets kept in R0).
+  proc pin_at { key } {
     variable off
     variable size
     variable place
@@ -73,7 +73,7 @@ namespace eval skedl_pp {
   # Net length model: a star from the driver's pin shapes to every other pin's shapes.
   proc net_len { net } {
     variable pins
-    set shapes [lmap key $pins($net) { pin_at $key 0 0 R0 }]
+    set shapes [lmap key $pins($net) { pin_at $key }]
     set len 0
     foreach s [lrange $shapes 1 end] { set len [expr {$len + [gap [lindex $shapes 0] $s]}] }
     return $len
@@ -223,7 +223,6 @@ namespace eval skedl_pp {
         lassign $size($name) w h
         set best 0.0
         foreach p $mine { set best [expr {$best + [pair_cost $p]}] }
-        set now $best
         set choice {}
         set ri [lsearch -exact $ys $y]
         for { set r [expr {max(0, $ri - $ROWS)}] } { $r <= min([llength $ys] - 1, $ri + $ROWS) } { incr r } {

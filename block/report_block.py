@@ -114,10 +114,14 @@ def picture(src, dst, width=560):
     im.convert("P", palette=Image.ADAPTIVE, colors=48).save(dst, optimize=True)
 
 
+def mismatch_pct(ct, cf):
+    return abs(ct - cf) / max(ct, cf) * 100 if max(ct, cf) else 0.0
+
+
 def pair_stats(pr):
     """(max |dC| fF, mean |dC| fF, max %, mean %) over [(base, t, f, C_t, C_f)] (pF in)."""
     diff = [abs(ct - cf) * 1e3 for _, _, _, ct, cf in pr]
-    pct = [abs(ct - cf) / max(ct, cf) * 100 if max(ct, cf) else 0.0 for _, _, _, ct, cf in pr]
+    pct = [mismatch_pct(ct, cf) for _, _, _, ct, cf in pr]
     return max(diff), sum(diff) / len(diff), max(pct), sum(pct) / len(pct)
 
 
@@ -153,8 +157,7 @@ def main(argv=None):
     logs = os.path.join(a.work, "logs", "sky130hd", a.design, "base")
     pp_before, pp_after, pp_moves = pair_placement(logs)
     diodes = pair_diodes(os.path.join(res, "6_final.def"))
-    mis = [(b, t, f, ct, cf, abs(ct - cf) / max(ct, cf) * 100 if max(ct, cf) else 0.0)
-           for b, t, f, ct, cf in pr]
+    mis = [(b, t, f, ct, cf, mismatch_pct(ct, cf)) for b, t, f, ct, cf in pr]
     with open(a.csv, "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["pair", "t_net", "f_net", "wire_t_fF", "wire_f_fF", "diff_fF", "mismatch_pct"])
@@ -162,8 +165,7 @@ def main(argv=None):
             w.writerow([b, t, f, f"{ct * 1e3:.3f}", f"{cf * 1e3:.3f}", f"{(ct - cf) * 1e3:+.3f}",
                         f"{pct:.1f}"])
     picture(os.path.join(rep, "final_routing.webp.png"), a.png)
-    diff = [abs(ct - cf) * 1e3 for _, _, _, ct, cf, _ in mis]
-    pct = [m[5] for m in mis]
+    max_ff, mean_ff, max_pct, mean_pct = pair_stats(pr)
     skedl = {k: v for k, v in counts.items() if k.startswith("skedl_dr__")}
     kit_logic = {k: v for k, v in counts.items() if not k.startswith("skedl_dr__") and
                  not re.search(r"__(tap|fill|decap|tapvpwrvgnd)", k)}
@@ -181,13 +183,13 @@ def main(argv=None):
          f"|L_t - L_f| over the pairs {pp_before:.1f} -> {pp_after:.1f} um. Antenna diodes on pair nets: "
          + (", ".join(f"{b} {diodes.get(t, 0)}/{diodes.get(f, 0)}" for b, t, f, _, _ in pr
                       if diodes.get(t) or diodes.get(f)) or "none") + " (t/f; block/pair_antenna.tcl).", "",
-         f"{len(mis)} pairs; |C_t - C_f|: max {max(diff):.3f} fF, mean {sum(diff) / len(diff):.3f} fF; "
-         f"mismatch max {max(pct):.1f} %, mean {sum(pct) / len(pct):.1f} % "
+         f"{len(mis)} pairs; |C_t - C_f|: max {max_ff:.3f} fF, mean {mean_ff:.3f} fF; "
+         f"mismatch max {max_pct:.1f} %, mean {mean_pct:.1f} % "
          "(wire only; pin capacitance is matched by the cells, reports/cells.md).", "",
          ]
     if a.baseline:
         base = routed_pairs(a.baseline, a.design)
-        bx, ox = pair_stats(base), pair_stats(pr)
+        bx, ox = pair_stats(base), (max_ff, mean_ff, max_pct, mean_pct)
         L += ["| placement | pairs | max abs(C_t - C_f) fF | mean fF | max % | mean % |", "|---|---|---|---|---|---|",
               f"| flow only (make block-baseline) | {len(base)} | {bx[0]:.3f} | {bx[1]:.3f} | {bx[2]:.1f} | {bx[3]:.1f} |",
               f"| with pair placement (this block) | {len(pr)} | {ox[0]:.3f} | {ox[1]:.3f} | {ox[2]:.1f} | {ox[3]:.1f} |", ""]

@@ -185,12 +185,8 @@ def netlist(cell, keeper_l=None, inv=None, junctions=True, tag=None, keeper=True
         f"kn{stack_n}" if stack_n is not None else "", "pd2" if pd2 else "", f"kf{fb_l:g}" if fb_l is not None else "", f"wn{inv[0]:g}wp{inv[1]:g}" if inv else "",
         "" if junctions else "nojunc", "" if keeper else "nokeeper", "nofight" if no_fight else "") if x) or "cdl"
     path = os.path.join(BUILD, f"{cell}.{tag}.spice")
-    tmp = f"{path}.tmp{os.getpid()}"
-    with open(tmp, "w") as fh:
-        fh.write(f"* generated from cdl/{cell}.cdl ({tag}); junctions: "
-                 f"{kit.JUNCTION_RULE if junctions else 'none'}\n{text}\n")
-    os.replace(tmp, path)
-    return path
+    return kit.write_netlist(path, f"* generated from cdl/{cell}.cdl ({tag}); junctions: "
+                             f"{kit.JUNCTION_RULE if junctions else 'none'}", text)
 
 
 def pwl_steps(v0, switches, ramp=RAMP):

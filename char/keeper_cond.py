@@ -89,12 +89,8 @@ def netlist(cell, weak, ws, lc, order="clk_at_node"):
     text = text.replace(body, kit.add_junctions(body))
     os.makedirs(F.BUILD, exist_ok=True)
     path = os.path.join(F.BUILD, f"{cell}.{tag(weak, ws, lc)}_{order}.spice")
-    tmp = f"{path}.tmp{os.getpid()}"
-    with open(tmp, "w") as fh:
-        fh.write(f"* generated from cdl/{cell}.cdl ({tag(weak, ws, lc)}) by char/keeper_cond.py; "
-                 f"junctions: {kit.JUNCTION_RULE}\n{text}\n")
-    os.replace(tmp, path)
-    return path
+    return kit.write_netlist(path, f"* generated from cdl/{cell}.cdl ({tag(weak, ws, lc)}) by "
+                             f"char/keeper_cond.py; junctions: {kit.JUNCTION_RULE}", text)
 
 
 def tau(cell, lc, corner="ss"):

@@ -80,10 +80,16 @@ def cell_netlist(cell, build_dir, junctions=True):
     text = kit_subckt(cell)
     text = add_junctions(text) if junctions else text
     path = os.path.join(build_dir, f"{cell}{'' if junctions else '_nojunc'}.spice")
+    return write_netlist(path, f"* generated from {KIT_SPICE}\n* junctions: "
+                         f"{JUNCTION_RULE if junctions else 'none (as in the kit)'}", text)
+
+
+def write_netlist(path, header, text):
+    """Write `header` and `text` to `path` through a per-process temporary file (parallel
+    benches may write the same netlist); returns path."""
     tmp = f"{path}.tmp{os.getpid()}"
     with open(tmp, "w") as fh:
-        fh.write(f"* generated from {KIT_SPICE}\n* junctions: "
-                 f"{JUNCTION_RULE if junctions else 'none (as in the kit)'}\n{text}\n")
+        fh.write(f"{header}\n{text}\n")
     os.replace(tmp, path)
     return path
 
