@@ -70,3 +70,9 @@ foot-study: models venv
 .PHONY: keeper-cond
 keeper-cond: models venv
 	$(PY) -m char.keeper_cond --report reports/keeper_cond.md --csv reports/keeper_cond.csv --jobs $(JOBS)
+
+# Input-gated (NTP) keeper (issue 5, keeper decision): each dynamic node held by the dual of its
+# pull-down in pfet_01v8_hvt, schematic level -> reports/keeper_ntp.md/.csv (char/keeper_ntp.py).
+.PHONY: keeper-ntp
+keeper-ntp: models venv
+	$(PY) -m char.keeper_ntp --report reports/keeper_ntp.md --csv reports/keeper_ntp.csv --jobs $(JOBS)

@@ -35,6 +35,7 @@ make test   # runs every check
 | `make proofs` | reports/proofs.md, reports/proofs.csv (all corners) |
 | `make keeper family` | reports/keeper.md (+ plots), reports/family.md (schematic level) |
 | `make keeper-cond` | reports/keeper_cond.md/.csv/.png: conditional keeper (weak + delayed-CLK strong keeper), schematic level; run before `make keeper`, which copies its verdict |
+| `make keeper-ntp` | reports/keeper_ntp.md/.csv: input-gated (noise-tolerant precharge) keeper, the dual pull-up network per dynamic node, schematic level |
 | `make char-validate char-bench` | reports/char_validation.md, reports/char_bench.md |
 | `make reports/and2.md reports/cells.md` | the layout reports |
 | `make datasheets` | build/datasheets/<cell>.pdf |
