@@ -37,3 +37,8 @@ export DONT_BUFFER_PORTS = 1
 # the same repair_antennas and then gives both rails of a pair the same diodes.
 export SKIP_ANTENNA_REPAIR = 1
 export POST_GLOBAL_ROUTE_TCL = $(SKEDL_ROOT)/block/pair_antenna.tcl
+# Capacitance trimming of the pairs after detailed routing (block/pair_trim.tcl); left out for
+# the baseline, like pair placement.
+ifneq ($(SKEDL_NO_PAIR_PLACE),1)
+export POST_DETAIL_ROUTE_TCL = $(SKEDL_ROOT)/block/pair_trim.tcl
+endif

@@ -48,10 +48,11 @@ report_design_area
 """)
 
 
-def wire_caps(out):
-    """{net: wire capacitance (pF; the larger of a min-max range)} from report_net blocks."""
+def wire_caps(out, kind="Wire"):
+    """{net: capacitance (pF; the larger of a min-max range)} from report_net blocks; kind
+    "Wire" (the routed wire alone) or "Total" (wire + pins: what the driver charges)."""
     caps = {}
-    for m in re.finditer(r"^NETCAP (\S+)\n(?:.*\n){0,3}? Wire capacitance: (\S+)", out, re.M):
+    for m in re.finditer(rf"^NETCAP (\S+)\n(?:.*\n){{0,3}}? {kind} capacitance: (\S+)", out, re.M):
         caps[m.group(1)] = max(float(v) for v in re.split(r"(?<!e)-", m.group(2)) if v)
     return caps
 
@@ -95,13 +96,25 @@ def pair_placement(log_dir):
     return float(m.group(3)), float(m.group(4)), int(m.group(2))
 
 
-def pair_diodes(def_path):
-    """{net: antenna diodes on it} for every net of the final DEF that has one."""
+def pair_trim(log_dir):
+    """[(round, added, removed, mean |dC| before, after, max before, after, route s)] (fF) from
+    block/pair_trim.tcl's log lines."""
+    text = open(os.path.join(log_dir, "5_2_route.log")).read()
+    return [(int(r), int(a), int(d), float(b), float(e), float(mb), float(me), int(t))
+            for r, a, d, b, e, mb, me, t in re.findall(
+                r"Skedl pair trim: round (\d+): (\d+) added, (\d+) removed, mean \|dC\| ([\d.]+) -> "
+                r"([\d.]+) fF, max ([\d.]+) -> ([\d.]+) fF \((\d+) s\)", text)]
+
+
+def pair_diodes(def_path, trims=False):
+    """{net: diodes on it} for every net of the final DEF that has one: antenna diodes (every
+    diode not named SKEDL_TRIM_*), or with trims=True the trim loads of block/pair_trim.tcl."""
     text = open(def_path).read()
     nets = text[text.index("\nNETS"):]
     out = {}
     for m in re.finditer(r"^    - (\S+) (.*?);\s*$", nets, re.M | re.S):
-        n = len(re.findall(r"\( \S+ DIODE \)", m.group(2)))
+        n = sum(1 for i in re.findall(r"\( (\S+) DIODE \)", m.group(2))
+                if i.startswith("SKEDL_TRIM_") == trims)
         if n:
             out[m.group(1).replace("\\", "")] = n
     return out
@@ -126,9 +139,10 @@ def pair_stats(pr):
 
 
 def routed_pairs(work, design="sbox_dr"):
-    """Pairs of a finished run at tt: [(base, t, f, C_t, C_f)] (wire pF)."""
+    """Pairs of a finished run at tt: ([(base, t, f, C_t, C_f)] total, the same wire only) (pF)."""
     res = os.path.join(work, "results", "sky130hd", design, "base")
-    return pairs(wire_caps(corner_run(res, CORNERS[0])))
+    out = corner_run(res, CORNERS[0])
+    return pairs(wire_caps(out, "Total")), pairs(wire_caps(out))
 
 
 def main(argv=None):
@@ -145,8 +159,8 @@ def main(argv=None):
     rep = os.path.join(a.work, "reports", "sky130hd", a.design, "base")
     runs = {c: corner_run(res, c) for c in CORNERS}
     tt = runs[CORNERS[0]]
-    caps, crit = wire_caps(tt), {c: critical(o) for c, o in runs.items()}
-    pr = pairs(caps)
+    crit = {c: critical(o) for c, o in runs.items()}
+    pr, prw = pairs(wire_caps(tt, "Total")), pairs(wire_caps(tt))
     if not pr:
         raise SystemExit("no t/f net pairs in the routed design")
     counts = {}
@@ -157,13 +171,19 @@ def main(argv=None):
     logs = os.path.join(a.work, "logs", "sky130hd", a.design, "base")
     pp_before, pp_after, pp_moves = pair_placement(logs)
     diodes = pair_diodes(os.path.join(res, "6_final.def"))
+    trims = pair_diodes(os.path.join(res, "6_final.def"), trims=True)
+    trim_rounds = pair_trim(logs)
     mis = [(b, t, f, ct, cf, mismatch_pct(ct, cf)) for b, t, f, ct, cf in pr]
+    wire = {b: (ct, cf) for b, t, f, ct, cf in prw}
     with open(a.csv, "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["pair", "t_net", "f_net", "wire_t_fF", "wire_f_fF", "diff_fF", "mismatch_pct"])
+        w.writerow(["pair", "t_net", "f_net", "total_t_fF", "total_f_fF", "diff_fF", "mismatch_pct",
+                    "wire_t_fF", "wire_f_fF", "trims_t", "trims_f"])
         for b, t, f, ct, cf, pct in mis:
+            wt, wf = wire.get(b, (0.0, 0.0))
             w.writerow([b, t, f, f"{ct * 1e3:.3f}", f"{cf * 1e3:.3f}", f"{(ct - cf) * 1e3:+.3f}",
-                        f"{pct:.1f}"])
+                        f"{pct:.1f}", f"{wt * 1e3:.3f}", f"{wf * 1e3:.3f}", trims.get(t, 0),
+                        trims.get(f, 0)])
     picture(os.path.join(rep, "final_routing.webp.png"), a.png)
     max_ff, mean_ff, max_pct, mean_pct = pair_stats(pr)
     skedl = {k: v for k, v in counts.items() if k.startswith("skedl_dr__")}
@@ -178,21 +198,30 @@ def main(argv=None):
          f"- Skedl cells: {sum(skedl.values())} ({', '.join(f'{k[10:]} {v}' for k, v in sorted(skedl.items()))}).",
          f"- Kit logic cells: {sum(kit_logic.values())} ({', '.join(f'{k[16:]} {v}' for k, v in sorted(kit_logic.items()))}); "
          f"taps, fill and decap: {phys}.", "",
-         "## Routed t/f wire capacitance (OpenRCX SPEF, tt)", "",
+         "## Routed t/f capacitance (OpenRCX SPEF, tt)", "",
          f"Pair-aware placement (block/pair_place.tcl): {pp_moves} moves; modelled sum of "
          f"|L_t - L_f| over the pairs {pp_before:.1f} -> {pp_after:.1f} um. Antenna diodes on pair nets: "
          + (", ".join(f"{b} {diodes.get(t, 0)}/{diodes.get(f, 0)}" for b, t, f, _, _ in pr
                       if diodes.get(t) or diodes.get(f)) or "none") + " (t/f; block/pair_antenna.tcl).", "",
-         f"{len(mis)} pairs; |C_t - C_f|: max {max_ff:.3f} fF, mean {mean_ff:.3f} fF; "
-         f"mismatch max {max_pct:.1f} %, mean {mean_pct:.1f} % "
-         "(wire only; pin capacitance is matched by the cells, reports/cells.md).", "",
+         "Capacitance trimming after routing (block/pair_trim.tcl): trim loads (kit diode_2, "
+         "SKEDL_TRIM_*) on the lighter rail, re-routed by the flow; per round, |C_t - C_f| "
+         "over the pairs as extracted in the flow: "
+         + ("; ".join(f"round {r}: +{ad} / -{rm} trims, mean {b:.3f} -> {e:.3f} fF, max {mb:.3f} -> "
+                      f"{me:.3f} fF" for r, ad, rm, b, e, mb, me, _ in trim_rounds) or "no round ran")
+         + f". {sum(trims.values())} trims in the final block, on {len(trims)} rails.", "",
+         f"{len(mis)} pairs. C = total capacitance of the net (wire + pins: what the driver "
+         f"charges; a trim load is a pin). |C_t - C_f|: max {max_ff:.3f} fF, mean {mean_ff:.3f} fF; "
+         f"mismatch max {max_pct:.1f} %, mean {mean_pct:.1f} %.", "",
          ]
+    rows = [("with pair placement and trimming (this block)", pr, prw)]
     if a.baseline:
-        base = routed_pairs(a.baseline, a.design)
-        bx, ox = pair_stats(base), (max_ff, mean_ff, max_pct, mean_pct)
-        L += ["| placement | pairs | max abs(C_t - C_f) fF | mean fF | max % | mean % |", "|---|---|---|---|---|---|",
-              f"| flow only (make block-baseline) | {len(base)} | {bx[0]:.3f} | {bx[1]:.3f} | {bx[2]:.1f} | {bx[3]:.1f} |",
-              f"| with pair placement (this block) | {len(pr)} | {ox[0]:.3f} | {ox[1]:.3f} | {ox[2]:.1f} | {ox[3]:.1f} |", ""]
+        rows.insert(0, ("flow only (make block-baseline)",) + routed_pairs(a.baseline, a.design))
+    L += ["| block | pairs | total: max abs(C_t - C_f) fF | mean fF | max % | mean % | wire only: mean fF | mean % |",
+          "|---|---|---|---|---|---|---|---|"]
+    for name, tot, wir in rows:
+        x, y = pair_stats(tot), pair_stats(wir)
+        L.append(f"| {name} | {len(tot)} | {x[0]:.3f} | {x[1]:.3f} | {x[2]:.1f} | {x[3]:.1f} | {y[1]:.3f} | {y[3]:.1f} |")
+    L.append("")
     L += ["| pair | C_t fF | C_f fF | mismatch |", "|---|---|---|---|"]
     for b, t, f, ct, cf, p in sorted(mis, key=lambda m: -m[5])[:12]:
         L.append(f"| {b} | {ct * 1e3:.3f} | {cf * 1e3:.3f} | {p:.1f} % |")

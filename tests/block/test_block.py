@@ -84,14 +84,40 @@ def test_pair_placement_halves_the_modelled_mismatch():
 
 
 def test_routed_pairs_within_the_block_bound(sta):
-    # Placement-level matching only (the router does not pair the rails yet): the flow alone
-    # gives a mean mismatch of 38-42 % on this block (make block-baseline), pair placement
-    # 20-28 % over the netlist variants tried this session; the bound is 35 % mean. Not the
-    # balance target (open in issue 9).
+    # Wire alone (trim loads are pins): the flow alone gives a mean mismatch of 38-42 % on
+    # this block (make block-baseline), pair placement 20-28 %; the bound is 35 % mean.
     pr = report_block.pairs(report_block.wire_caps(sta["tt_025C_1v80"]))
     max_ff, mean_ff, max_pct, mean_pct = report_block.pair_stats(pr)
     assert len(pr) >= 40
     assert mean_pct <= 35.0, (mean_pct, max_ff)
+
+
+def test_trimmed_pairs_carry_matched_capacitance(sta):
+    # Total capacitance (wire + pins), what the driver charges. The flow alone gives 26.8 %
+    # mean, 4.9 fF max on this block (make block-baseline), pair placement alone 19 % and
+    # 3.0 fF; placement and trimming 7.6 % and 1.9 fF (reports/block.md). Regression bounds.
+    pr = report_block.pairs(report_block.wire_caps(sta["tt_025C_1v80"], "Total"))
+    max_ff, mean_ff, max_pct, mean_pct = report_block.pair_stats(pr)
+    assert len(pr) >= 40
+    assert mean_pct <= 12.0 and max_ff <= 2.5, (mean_pct, max_ff)
+
+
+def test_trimming_lowers_the_mismatch():
+    rounds = report_block.pair_trim(str(LOGS))
+    assert rounds, "5_2_route.log: no pair trim line (block/pair_trim.tcl did not run?)"
+    first, last = rounds[0], rounds[-1]
+    assert last[4] <= 0.6 * first[3], rounds    # mean |dC| at least 40 % lower
+    assert last[6] <= first[5], rounds          # and the worst pair no worse
+
+
+def test_trims_sit_on_one_rail_of_a_pair():
+    trims = report_block.pair_diodes(str(RESULTS / "6_final.def"), trims=True)
+    assert trims, "no SKEDL_TRIM_* load in the final block"
+    for net in trims:
+        m = re.match(r"^(.*)_([tf])((?:\[\d+\])?)$", net)
+        assert m, f"trim load on {net}, not a pair rail"
+        partner = f"{m.group(1)}_{'f' if m.group(2) == 't' else 't'}{m.group(3)}"
+        assert partner not in trims, (net, trims[net], partner, trims[partner])
 
 
 def test_antenna_diodes_come_in_pairs():

@@ -24,8 +24,11 @@ make test   # runs every check
   every library cell, placed and routed by OpenROAD-flow-scripts with 0 route DRC violations,
   and its routed netlist simulates all 256 (x, k) combinations correctly (Icarus). Setup is met
   at tt, ss and ff (5 ns clock, routed parasitics). Pair-aware placement halves the modelled
-  t/f length mismatch, the routed t/f wire-capacitance mismatch is at most **35 % mean** (the
-  flow alone gives about 40 %), and antenna diodes come in pairs (same count on both rails).
+  t/f length mismatch; after routing, trim loads on the lighter rail (block/pair_trim.tcl)
+  bring the t/f **total capacitance** mismatch to at most **12 % mean and 2.5 fF max** (the
+  flow alone gives about 27 % and 4.9 fF), the wire-only mismatch stays at most 35 % mean,
+  trims sit on one rail of a pair only, and antenna diodes come in pairs (same count on both
+  rails).
 
 ## Other targets (long sweeps and views; their small outputs are committed)
 | target | writes |

@@ -21,18 +21,22 @@
     driver over the nearest li1 pin shapes).
   - `pair_antenna.tcl` (POST_GLOBAL_ROUTE_TCL, with the flow's repair skipped): the flow's
     repair_antennas, then the same number of diodes on both rails of every pair.
+  - `pair_trim.tcl` (POST_DETAIL_ROUTE_TCL): extracts the routed pairs (OpenRCX) and puts
+    trim loads (kit diode_2, SKEDL_TRIM_*, next to a pin of the rail) on the lighter rail of
+    every pair that differs by more than half a unit (2 fF), removing the heavier rail's own
+    trims first; the flow's detailed router routes them; three rounds.
 - `sim_sbox.py` (`make block-sim`): Icarus over all 256 (x, k) combinations, precharge and
   evaluate, against the Python model; `report_block.py` (`make block-report`): reports/block.md,
   with the pair figures of `make block-baseline` (the same flow without pair_place.tcl).
 
-Status (2026-12-16, third session): `make block` (in `make test`) routes with 0 DRC
+Status (2026-12-16, fourth session): `make block` (in `make test`) routes with 0 DRC
 violations; the routed netlist matches the model on all 256 combinations; setup is met at tt,
-ss and ff (the ss corner was -1.5 ns: port buffers, the kit or4, the checksum loads on the
-S-box outputs, a 4-level mapping and untimed placement each cost part of it). Pair placement
-cuts the modelled t/f length mismatch by 4-5x and the routed wire-capacitance mismatch from
-about 42 % to 20-28 % mean (reports/block.md). Open: the router still routes the two rails of
-a pair independently (detours, layer changes and coupling differ: up to 3 fF); a double-spacing
-NDR on the pair nets was tried and made TritonRoute stall with ~180 violations.
+ss and ff. Pair placement cuts the modelled t/f length mismatch by 4-5x; the router still
+routes the two rails of a pair independently (a double-spacing NDR made TritonRoute stall), so
+the routed pairs are then trimmed: total-capacitance mismatch 26.8 % mean / 4.9 fF max (flow
+alone) -> 7.6 % / 1.9 fF (reports/block.md). Each trim round re-routes nearby nets too (the
+detailed router is not incremental per net), so one round alone leaves outliers; three rounds
+converge. Trimming adds load to the lighter rail only: the pair's slower rail sets the timing.
 
 `make route-trial` runs the same flow on a netlist with one instance of every registered
 library cell (block/gen_route_trial.py, every output loaded so that every pin is routed).
