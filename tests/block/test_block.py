@@ -59,6 +59,37 @@ def test_routed_block_is_drc_clean_and_uses_every_cell():
     assert used(final.read_text()) == set(CELLS)
 
 
+# Magic full DRC (the DRC of record) on the final block GDS: every cell, route, trim load and
+# fill of the block. `plant` paints a 50 nm met2 square into one Skedl cell first: it must count.
+BLOCK_DRC_TCL = """gds read {gds}
+{plant}
+load sbox_dr
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "DRCCOUNT [drc list count total]"
+foreach {{why boxes}} [drc listall why] {{ puts "WHY [llength $boxes] $why" }}
+"""
+
+
+def block_drc(tmp_path, plant=""):
+    sys.path.insert(0, str(ROOT))
+    from verify.magic import run_magic
+    log = run_magic(BLOCK_DRC_TCL.format(gds=RESULTS / "6_final.gds", plant=plant), tmp_path)
+    return int(re.search(r"^DRCCOUNT (\d+)", log, re.M).group(1)), re.findall(r"^WHY .*", log, re.M)
+
+
+def test_routed_block_is_clean_in_magic_full_drc(tmp_path):
+    count, why = block_drc(tmp_path)
+    assert count == 0, why
+
+
+def test_magic_block_drc_sees_an_error_inside_a_cell(tmp_path):
+    count, why = block_drc(tmp_path, "load skedl_dr__and2_1\nbox 1um 1um 1.05um 1.05um\npaint metal2")
+    assert count > 0 and any("met2" in w for w in why), why
+
+
 def test_routed_block_matches_the_model():
     lines, pairs = sim_sbox.simulate(str(RESULTS / "6_final.v"), [str(ROOT / "verilog" / "skedl_dr.v")])
     assert len(lines) == 512 and sim_sbox.check(lines, pairs) == []

@@ -21,7 +21,8 @@ make test   # runs every check
 - Noise: an input glitch of **0.8 V, 1 ns** wide on any low input rail during evaluate at
   ff_n40C_1v95 must leave the quiet output rail below 10 % VDD.
 - The S-box block (`make block`, run by `make test`): the PRESENT S-box + key XOR mapped onto
-  every library cell, placed and routed by OpenROAD-flow-scripts with 0 route DRC violations,
+  every library cell, placed and routed by OpenROAD-flow-scripts with 0 route DRC violations
+  and 0 Magic full-DRC errors on the final GDS,
   and its routed netlist simulates all 256 (x, k) combinations correctly (Icarus). Setup is met
   at tt, ss and ff (5 ns clock, routed parasitics). Pair-aware placement halves the modelled
   t/f length mismatch; after routing, trim loads on the lighter rail (block/pair_trim.tcl)
