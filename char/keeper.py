@@ -456,23 +456,20 @@ def write_report(results, glitches, nm_bound, path, secs, extra=(), currents=())
     for cell, (amp, code, rail) in glitches.items():
         L.append(f"| {cell} | {amp:.2f} | {amp / 1.95:.2f} | {code} on {rail} |")
     L += cond_section(os.path.join(os.path.dirname(path), "keeper_cond.md"))
+    L += ntp_section(os.path.join(os.path.dirname(path), "keeper_ntp.md"))
     with open(path + ".tmp", "w") as fh:
         fh.write("\n".join(L) + "\n")
     os.replace(path + ".tmp", path)
 
 
-def cond_section(cond_md):
-    """The conditional-keeper verdict, copied from reports/keeper_cond.md (its own sweep,
-    `make keeper-cond`), so this report states the keeper decision in one place."""
-    L = ["", "## Conditional keeper", "",
-         "Weak fixed keeper + strong keeper enabled tau after CLK rises by a delayed CLK generated "
-         "in the cell (thesis Fig. 5-1), and2 first, schematic level, same benches and bounds. Full "
-         "sweep, window, glitch and supply charge: reports/keeper_cond.md (regenerate: "
-         "`make keeper-cond`). Its verdict, copied when this report was generated:", ""]
-    if not os.path.exists(cond_md):
-        return L + ["(reports/keeper_cond.md not present: run `make keeper-cond`, then `make keeper`.)"]
-    text = open(cond_md).read().split("\n")
-    i = text.index("## Overlap and choice")
+def copied_section(md, title, intro, heading):
+    """The verdict under `heading` of another keeper report (its own sweep and make target),
+    copied so that this report states the keeper decision in one place."""
+    L = ["", f"## {title}", "", intro, ""]
+    if not os.path.exists(md):
+        return L + [f"(reports/{os.path.basename(md)} not present: run its target, then `make keeper`.)"]
+    text = open(md).read().split("\n")
+    i = text.index(heading)
     body = []
     for line in text[i + 1:]:
         if line.startswith("#"):
@@ -483,6 +480,26 @@ def cond_section(cond_md):
     while body and not body[0]:
         body.pop(0)
     return L + body + [""]
+
+
+def cond_section(cond_md):
+    return copied_section(
+        cond_md, "Conditional keeper",
+        "Weak fixed keeper + strong keeper enabled tau after CLK rises by a delayed CLK generated "
+        "in the cell (thesis Fig. 5-1), and2 first, schematic level, same benches and bounds. Full "
+        "sweep, window, glitch and supply charge: reports/keeper_cond.md (regenerate: "
+        "`make keeper-cond`). Its verdict, copied when this report was generated:",
+        "## Overlap and choice")
+
+
+def ntp_section(ntp_md):
+    return copied_section(
+        ntp_md, "Input-gated keeper (noise-tolerant precharge)",
+        "Each dynamic node held by the dual of its pull-down in pfet_01v8_hvt, gated by the same "
+        "rails (thesis Fig. 5-2), every cell, schematic level, same benches and bounds. Networks, "
+        "W sweep, glitch and charge: reports/keeper_ntp.md (regenerate: `make keeper-ntp`). Its "
+        "verdict, copied when this report was generated:",
+        "## Verdict")
 
 
 if __name__ == "__main__":

@@ -300,7 +300,9 @@ def write_report(path, pts, refs, nm_bound, secs):
             best = min((p for p in pts if p["cell"] == c),
                        key=lambda x: max(ratios(x["d"], x["d0"]).values()))
             L.append(f"- {F.base(c)}: **no overlap**; fastest NTP (W {best['w']:g}) costs "
-                     f"{_r(ratios(best['d'], best['d0']))} x keeperless (NM {_r(best['nm'])} V).")
+                     f"{_r(ratios(best['d'], best['d0']))} x keeperless (NM {_r(best['nm'])} V)"
+                     + ("; it fails the 0.8 V / 1 ns glitch spec" if best["spec"] and not best["spec"][0]
+                        else "") + ".")
     with open(path, "w") as fh:
         fh.write("\n".join(L) + "\n")
 

@@ -1,6 +1,6 @@
 # Keeper sizing (thesis method, Ma 2006 Fig. 3-4) on SKY130, schematic level
 
-Regenerate: `make keeper` (runs `python -m char.keeper`; also writes reports/keeper.csv and reports/keeper_<cell>.png). 167 s on this machine.
+Regenerate: `make keeper` (runs `python -m char.keeper`; also writes reports/keeper.csv and reports/keeper_<cell>.png). 202 s on this machine.
 
 ## Method
 
@@ -118,4 +118,20 @@ Weak fixed keeper + strong keeper enabled tau after CLK rises by a delayed CLK g
 **Window: inputs arriving 0 - 450 ps after CLK** meet the delay bound. An input that arrives later meets the strong keeper already on and pays the full contention: at 1060 ps X_T 1.21 x, X_F 1.17 x -- outside the bound, about what the CDL's stack 2 costs at every arrival (CDL on the grid: X_T 1.23-1.25 x, X_F 1.20-1.22 x). Selection rule: both bounds at 100 ps and the glitch spec, then the widest window, then the fewest devices.
 
 The chain also sets a minimum precharge: CLKD_B rises 687 ps after CLK falls (ss); an evaluate that starts earlier finds the strong keeper still on and pays the late-input delay (the benches here use 2 ns precharge).
+
+
+## Input-gated keeper (noise-tolerant precharge)
+
+Each dynamic node held by the dual of its pull-down in pfet_01v8_hvt, gated by the same rails (thesis Fig. 5-2), every cell, schematic level, same benches and bounds. Networks, W sweep, glitch and charge: reports/keeper_ntp.md (regenerate: `make keeper-ntp`). Its verdict, copied when this report was generated:
+
+- and2: **overlap**; NTP at W 0.42 (the narrowest inside both bounds): delay 1.063 / 1.048 x keeperless, NM 0.809 / 0.838 V.
+- or2: **overlap**; NTP at W 0.42 (the narrowest inside both bounds): delay 1.050 / 1.063 x keeperless, NM 0.838 / 0.809 V.
+- a21o: **no overlap**; fastest NTP (W 0.42) costs 1.105 / 1.092 x keeperless (NM 0.826 / 0.804 V); it fails the 0.8 V / 1 ns glitch spec.
+- o21a: **no overlap**; fastest NTP (W 0.42) costs 1.094 / 1.100 x keeperless (NM 0.804 / 0.826 V); it fails the 0.8 V / 1 ns glitch spec.
+- xor2: **no overlap**; fastest NTP (W 0.42) costs 1.168 / 1.168 x keeperless (NM 0.797 / 0.797 V); it fails the 0.8 V / 1 ns glitch spec.
+- mux2: **no overlap**; fastest NTP (W 0.42) costs 1.175 / 1.175 x keeperless (NM 0.822 / 0.822 V).
+- maj3: **no overlap**; fastest NTP (W 0.42) costs 1.109 / 1.109 x keeperless (NM 0.819 / 0.819 V).
+- xor3: **no overlap**; fastest NTP (W 0.42) costs 1.446 / 1.446 x keeperless (NM 0.802 / 0.802 V); it fails the 0.8 V / 1 ns glitch spec.
+- s2dr: **overlap**; NTP at W 0.42 (the narrowest inside both bounds): delay 1.009 / 1.009 x keeperless, NM 1.098 / 0.903 V.
+- latch: **no overlap**; fastest NTP (W 0.42) costs 1.150 / 1.176 x keeperless (NM 0.831 / 0.831 V).
 

@@ -1,6 +1,6 @@
 # Input-gated keeper (noise-tolerant precharge; thesis Fig. 5-2), schematic level
 
-Regenerate: `make keeper-ntp` (runs `python -m char.keeper_ntp`; also writes reports/keeper_ntp.csv). 248 s on this machine.
+Regenerate: `make keeper-ntp` (runs `python -m char.keeper_ntp`; also writes reports/keeper_ntp.csv). 208 s on this machine.
 
 ## Topology
 
@@ -89,11 +89,11 @@ Rails in alphabetical order (X_F / X_T, Q_F / Q_T).
 
 - and2: **overlap**; NTP at W 0.42 (the narrowest inside both bounds): delay 1.063 / 1.048 x keeperless, NM 0.809 / 0.838 V.
 - or2: **overlap**; NTP at W 0.42 (the narrowest inside both bounds): delay 1.050 / 1.063 x keeperless, NM 0.838 / 0.809 V.
-- a21o: **no overlap**; fastest NTP (W 0.42) costs 1.105 / 1.092 x keeperless (NM 0.826 / 0.804 V).
-- o21a: **no overlap**; fastest NTP (W 0.42) costs 1.094 / 1.100 x keeperless (NM 0.804 / 0.826 V).
-- xor2: **no overlap**; fastest NTP (W 0.42) costs 1.168 / 1.168 x keeperless (NM 0.797 / 0.797 V).
+- a21o: **no overlap**; fastest NTP (W 0.42) costs 1.105 / 1.092 x keeperless (NM 0.826 / 0.804 V); it fails the 0.8 V / 1 ns glitch spec.
+- o21a: **no overlap**; fastest NTP (W 0.42) costs 1.094 / 1.100 x keeperless (NM 0.804 / 0.826 V); it fails the 0.8 V / 1 ns glitch spec.
+- xor2: **no overlap**; fastest NTP (W 0.42) costs 1.168 / 1.168 x keeperless (NM 0.797 / 0.797 V); it fails the 0.8 V / 1 ns glitch spec.
 - mux2: **no overlap**; fastest NTP (W 0.42) costs 1.175 / 1.175 x keeperless (NM 0.822 / 0.822 V).
 - maj3: **no overlap**; fastest NTP (W 0.42) costs 1.109 / 1.109 x keeperless (NM 0.819 / 0.819 V).
-- xor3: **no overlap**; fastest NTP (W 0.42) costs 1.446 / 1.446 x keeperless (NM 0.802 / 0.802 V).
+- xor3: **no overlap**; fastest NTP (W 0.42) costs 1.446 / 1.446 x keeperless (NM 0.802 / 0.802 V); it fails the 0.8 V / 1 ns glitch spec.
 - s2dr: **overlap**; NTP at W 0.42 (the narrowest inside both bounds): delay 1.009 / 1.009 x keeperless, NM 1.098 / 0.903 V.
 - latch: **no overlap**; fastest NTP (W 0.42) costs 1.150 / 1.176 x keeperless (NM 0.831 / 0.831 V).
