@@ -42,6 +42,8 @@ HVT = "sky130_fd_pr__pfet_01v8_hvt"
 W_SWEEP = [0.42, 0.55, 0.7]      # um; 0.42 is the placer's minimum device width
 L_NTP = 0.15                      # longer L is slower here (keeper.md model note: L 0.3-0.5 bins)
 LATE = 1e-9
+SETUP_CORNER = "ss_100C_1v60"   # the converter's A setup (char/converter.py bench), middle
+SETUP_LOAD = 5e-15              # of the kit flop's constraint grid, 5 fF per rail
 
 
 def S(*a):
@@ -156,6 +158,19 @@ def netlist(cell, w):
                              f"char/keeper_ntp.py; junctions: {kit.JUNCTION_RULE}", text)
 
 
+def converter_setup(path, cell):
+    """Worst A -> CLK setup (s) of a converter netlist at SETUP_CORNER over both A edges, and
+    the CLK -> rail delay with A settled long before (the bench's reference), worst edge."""
+    from . import converter as CV
+    cs, as_ = CV.kit_constraint_index(SETUP_CORNER)
+    c, a = cs[len(cs) // 2] * 1e-9, as_[len(as_) // 2] * 1e-9
+    b = CV.ConverterBench(path, cell, SETUP_CORNER)
+    setup = max(b.constraint("setup_rising", v, c, a, SETUP_LOAD) for v in (0, 1))
+    ref = max(b._constraint_run("setup_rising", v, c, a, c / 0.6 + a / 0.6 + 1e-9, SETUP_LOAD)
+              for v in (0, 1))
+    return setup, ref
+
+
 def ratios(d, d0):
     return {r: d[r] / d0[r] for r in d0 if r in d}
 
@@ -179,6 +194,7 @@ def point(args):
     if F.kind(cell) == "domino":
         q, ok = C.charge(cell, path)
         res["charge"] = (q.min(), q.max(), q.mean(), ok)
+    res["setup"] = converter_setup(path, cell) if F.kind(cell) == "s2dr" else None
     res["secs"] = time.time() - t0
     return res
 
@@ -186,11 +202,13 @@ def point(args):
 def reference(cell):
     """The CDL as drawn: delay ratio at 100 ps and charge, for comparison."""
     (d, bad), (d0, _) = K.delays_ss(cell), K.delays_ss(cell, keeper=False)
-    q = None
+    q = setup = None
     if F.kind(cell) == "domino":
         qq, ok = C.charge(cell, F.netlist(cell))
         q = (qq.min(), qq.max(), qq.mean(), ok)
-    return cell, ratios(d, d0), q
+    if F.kind(cell) == "s2dr":
+        setup = converter_setup(F.netlist(cell), cell)
+    return cell, ratios(d, d0), q, setup
 
 
 def ok(p, nm_bound):
@@ -216,7 +234,7 @@ def main(argv=None):
     nm_bound = K.kit_inv_vil()
     with cf.ProcessPoolExecutor(a.jobs, mp_context=mp.get_context("spawn")) as ex:
         pts = list(ex.map(point, [(c, w) for c in a.cells for w in W_SWEEP]))
-        refs = {c: (r, q) for c, r, q in ex.map(reference, a.cells)}
+        refs = {c: (r, q, su) for c, r, q, su in ex.map(reference, a.cells)}
     write_csv(a.csv, pts)
     write_report(a.report, pts, refs, nm_bound, time.time() - t0)
 
@@ -285,10 +303,26 @@ def write_report(path, pts, refs, nm_bound, secs):
           "## Against the keeper in cdl/ (as drawn)", "",
           "| cell | cdl delay / keeperless at 100 ps | cdl Q/cycle mean (fC) | NTP W 0.42 Q/cycle mean (fC) |",
           "|---|---|---|---|"]
-    for c, (r, q) in refs.items():
+    for c, (r, q, _) in refs.items():
         p = next(x for x in pts if x["cell"] == c and x["w"] == W_SWEEP[0])
         qn = "-" if p["charge"] is None else f"{p['charge'][2] * 1e15:.2f}"
         L.append(f"| {F.base(c)} | {_r(r)} | {'-' if q is None else f'{q[2] * 1e15:.2f}'} | {qn} |")
+    conv = [(c, refs[c][2]) for c in refs if refs[c][2]]
+    if conv:
+        L += ["", f"## Converter: A setup ({SETUP_CORNER}, char/converter.py bench)", "",
+              "The keeper of the rail that must stay quiet is gated by the converter's own input "
+              "buffer (AP, AN) instead of the output: while A is still switching near the CLK "
+              "edge it is off. Setup = the smallest A -> CLK time (50 % - 50 %) that still fires "
+              "the new rail within 10 % of its settled delay with the other rail quiet, worst A "
+              "edge, middle of the kit flop's constraint grid, 5 fF per rail; latency = setup + "
+              "that CLK -> rail delay.", "",
+              "| cell | keeper | A setup (ps) | CLK -> rail (ps) | latency (ps) |", "|---|---|---|---|---|"]
+        for c, (su, ref) in conv:
+            L.append(f"| {F.base(c)} | cdl (as drawn) | {su * 1e12:.0f} | {ref * 1e12:.0f} | {(su + ref) * 1e12:.0f} |")
+            for p in (x for x in pts if x["cell"] == c):
+                su2, ref2 = p["setup"]
+                L.append(f"| {F.base(c)} | NTP W {p['w']:g} | {su2 * 1e12:.0f} | {ref2 * 1e12:.0f} | "
+                         f"{(su2 + ref2) * 1e12:.0f} |")
     L += ["", "## Verdict", ""]
     for c in refs:
         good = [p for p in pts if p["cell"] == c and ok(p, nm_bound)]
@@ -296,6 +330,10 @@ def write_report(path, pts, refs, nm_bound, secs):
             p = min(good, key=lambda x: x["w"])
             L.append(f"- {F.base(c)}: **overlap**; NTP at W {p['w']:g} (the narrowest inside both "
                      f"bounds): delay {_r(ratios(p['d'], p['d0']))} x keeperless, NM {_r(p['nm'])} V.")
+            if p["setup"] and refs[c][2] and sum(p["setup"]) > sum(refs[c][2]):
+                L[-1] += (f" But its A setup grows {refs[c][2][0] * 1e12:.0f} -> {p['setup'][0] * 1e12:.0f} ps "
+                          f"and the latency setup + CLK -> rail {sum(refs[c][2]) * 1e12:.0f} -> "
+                          f"{sum(p['setup']) * 1e12:.0f} ps: slower as a converter, not adopted.")
         else:
             best = min((p for p in pts if p["cell"] == c),
                        key=lambda x: max(ratios(x["d"], x["d0"]).values()))

@@ -1,6 +1,6 @@
 # Keeper sizing (thesis method, Ma 2006 Fig. 3-4) on SKY130, schematic level
 
-Regenerate: `make keeper` (runs `python -m char.keeper`; also writes reports/keeper.csv and reports/keeper_<cell>.png). 202 s on this machine.
+Regenerate: `make keeper` (runs `python -m char.keeper`; also writes reports/keeper.csv and reports/keeper_<cell>.png). 174 s on this machine.
 
 ## Method
 
@@ -132,6 +132,6 @@ Each dynamic node held by the dual of its pull-down in pfet_01v8_hvt, gated by t
 - mux2: **no overlap**; fastest NTP (W 0.42) costs 1.175 / 1.175 x keeperless (NM 0.822 / 0.822 V).
 - maj3: **no overlap**; fastest NTP (W 0.42) costs 1.109 / 1.109 x keeperless (NM 0.819 / 0.819 V).
 - xor3: **no overlap**; fastest NTP (W 0.42) costs 1.446 / 1.446 x keeperless (NM 0.802 / 0.802 V); it fails the 0.8 V / 1 ns glitch spec.
-- s2dr: **overlap**; NTP at W 0.42 (the narrowest inside both bounds): delay 1.009 / 1.009 x keeperless, NM 1.098 / 0.903 V.
+- s2dr: **overlap**; NTP at W 0.42 (the narrowest inside both bounds): delay 1.009 / 1.009 x keeperless, NM 1.098 / 0.903 V. But its A setup grows -25 -> 334 ps and the latency setup + CLK -> rail 709 -> 790 ps: slower as a converter, not adopted.
 - latch: **no overlap**; fastest NTP (W 0.42) costs 1.150 / 1.176 x keeperless (NM 0.831 / 0.831 V).
 

@@ -1,6 +1,6 @@
 # Input-gated keeper (noise-tolerant precharge; thesis Fig. 5-2), schematic level
 
-Regenerate: `make keeper-ntp` (runs `python -m char.keeper_ntp`; also writes reports/keeper_ntp.csv). 208 s on this machine.
+Regenerate: `make keeper-ntp` (runs `python -m char.keeper_ntp`; also writes reports/keeper_ntp.csv). 195 s on this machine.
 
 ## Topology
 
@@ -85,6 +85,17 @@ Rails in alphabetical order (X_F / X_T, Q_F / Q_T).
 | s2dr | 1.221 / 1.221 | - | - |
 | latch | 1.269 / 1.299 | - | - |
 
+## Converter: A setup (ss_100C_1v60, char/converter.py bench)
+
+The keeper of the rail that must stay quiet is gated by the converter's own input buffer (AP, AN) instead of the output: while A is still switching near the CLK edge it is off. Setup = the smallest A -> CLK time (50 % - 50 %) that still fires the new rail within 10 % of its settled delay with the other rail quiet, worst A edge, middle of the kit flop's constraint grid, 5 fF per rail; latency = setup + that CLK -> rail delay.
+
+| cell | keeper | A setup (ps) | CLK -> rail (ps) | latency (ps) |
+|---|---|---|---|---|
+| s2dr | cdl (as drawn) | -25 | 734 | 709 |
+| s2dr | NTP W 0.42 | 334 | 456 | 790 |
+| s2dr | NTP W 0.55 | 352 | 460 | 812 |
+| s2dr | NTP W 0.7 | 369 | 465 | 834 |
+
 ## Verdict
 
 - and2: **overlap**; NTP at W 0.42 (the narrowest inside both bounds): delay 1.063 / 1.048 x keeperless, NM 0.809 / 0.838 V.
@@ -95,5 +106,5 @@ Rails in alphabetical order (X_F / X_T, Q_F / Q_T).
 - mux2: **no overlap**; fastest NTP (W 0.42) costs 1.175 / 1.175 x keeperless (NM 0.822 / 0.822 V).
 - maj3: **no overlap**; fastest NTP (W 0.42) costs 1.109 / 1.109 x keeperless (NM 0.819 / 0.819 V).
 - xor3: **no overlap**; fastest NTP (W 0.42) costs 1.446 / 1.446 x keeperless (NM 0.802 / 0.802 V); it fails the 0.8 V / 1 ns glitch spec.
-- s2dr: **overlap**; NTP at W 0.42 (the narrowest inside both bounds): delay 1.009 / 1.009 x keeperless, NM 1.098 / 0.903 V.
+- s2dr: **overlap**; NTP at W 0.42 (the narrowest inside both bounds): delay 1.009 / 1.009 x keeperless, NM 1.098 / 0.903 V. But its A setup grows -25 -> 334 ps and the latency setup + CLK -> rail 709 -> 790 ps: slower as a converter, not adopted.
 - latch: **no overlap**; fastest NTP (W 0.42) costs 1.150 / 1.176 x keeperless (NM 0.831 / 0.831 V).
