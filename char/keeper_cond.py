@@ -93,6 +93,39 @@ def netlist(cell, weak, ws, lc, order="clk_at_node"):
                              f"char/keeper_cond.py; junctions: {kit.JUNCTION_RULE}", text)
 
 
+def shared_netlist(cell, weak, ws, lc, tau_c, corner):
+    """The variant with its delay chain replaced by a keeper clock from outside the cell: CLKD_B
+    from ideal sources (not on VPWR), an inverted copy of CLK delayed through an RC of
+    tau_c / ln 2 (the chain's tau at `corner`), as a shared keeper-clock driver would deliver it.
+    The cell's supply then carries no chain charge."""
+    text = open(netlist(cell, weak, ws, lc)).read()
+    text = re.sub(r"^XCD[NP]\d .*\n", "", text, flags=re.M)
+    rc = tau_c / np.log(2.0)
+    src = ("* keeper clock from outside the cell (ideal; char/keeper_cond.py shared_netlist)\n"
+           "BKCK KCK_IN 0 V = V(CLK)\nRKCK KCK_IN KCK_RC 10k\n"
+           f"CKCK KCK_RC 0 {rc / 10e3:.6g}\n"
+           "BKCD CLKD_B 0 V = V(VPWR) * 0.5 * (1 - tanh(40 * (V(KCK_RC) / V(VPWR) - 0.5)))\n")
+    text = re.sub(r"^\.ends", lambda m: src + m.group(0), text, count=1, flags=re.M | re.I)
+    path = os.path.join(F.BUILD, f"{cell}.{tag(weak, ws, lc)}_shared_{corner}.spice")
+    return kit.write_netlist(path, f"* {tag(weak, ws, lc)} with a shared keeper clock", text)
+
+
+def shared_job(args):
+    """Chain vs shared keeper clock for one variant: delay ratios at 100 ps (ss), NM (ff) and
+    supply charge (tt), each with the keeper clock delayed by the chain's tau at that corner."""
+    cell, weak, ws, lc = args
+    taus = {c: tau(cell, lc, c)[0] for c in ("ss", "ff", "tt")}
+    out = {}
+    for kind in ("chain", "shared"):
+        path = (lambda c: netlist(cell, weak, ws, lc)) if kind == "chain" else \
+            (lambda c: shared_netlist(cell, weak, ws, lc, taus[c], c))
+        d, d0, bad = ratio_at(cell, T_NOMINAL, path("ss"))
+        nm = {k: v[0] for k, v in K.noise_margins(cell, netlist_path=path("ff")).items()}
+        q, ok_q = charge(cell, path("tt"))
+        out[kind] = dict(ratio={r: d[r] / d0[r] for r in d0}, bad=bad, nm=nm, q=q, ok=ok_q)
+    return taus, out
+
+
 def tau(cell, lc, corner="ss"):
     """CLK 50 % rising -> CLKD_B 50 % falling (s), and CLK 50 % falling -> CLKD_B 50 % rising."""
     b = F.DRBench(cell, corner, netlist_path=netlist(cell, "none", STRONG_W[0], lc))
@@ -299,6 +332,8 @@ def main(argv=None):
         lc_o = chosen["lc"] if chosen else CHAIN_L[-1]
         orders = dict(ex.map(order_job, [(and2, "none", STRONG_W[0], lc_o, o)
                                          for o in ("clk_at_node", "x_at_node")]))
+        shared = ex.submit(shared_job, (and2, chosen["weak"], chosen["ws"], chosen["lc"])).result() \
+            if chosen else None
         qs = dict(zip(["cdl", "keeperless"] + (["chosen"] if chosen else []),
                       ex.map(charge_job, [(and2, F.netlist(and2)), (and2, keeperless_path(and2))] +
                              ([(and2, cpath)] if chosen else []))))
@@ -306,7 +341,7 @@ def main(argv=None):
     write_csv(a.csv, pts, scans, nm_bound)
     plot(scans, pts, chosen, os.path.join(os.path.dirname(a.report), "keeper_cond.png"))
     write_report(a.report, pts, scans, windows, chosen, amps, qs, nm_bound, secs, cpath,
-                 (lc_o, orders))
+                 (lc_o, orders), shared)
 
 
 def write_csv(path, pts, scans, nm_bound):
@@ -371,7 +406,8 @@ def _vname(weak):
         weak, f"always-on L {weak[1:]}" if weak.startswith("a") else weak)
 
 
-def write_report(path, pts, scans, windows, chosen, amps, qs, nm_bound, secs, cpath, orders):
+def write_report(path, pts, scans, windows, chosen, amps, qs, nm_bound, secs, cpath, orders,
+                 shared=None):
     and2 = "skedl_dr__and2_1"
     lc_o, orders = orders
     o_txt = "; ".join(f"{o}: X_T {d['X_T'] / d0['X_T']:.3f}, X_F {d['X_F'] / d0['X_F']:.3f}"
@@ -524,6 +560,25 @@ def write_report(path, pts, scans, windows, chosen, amps, qs, nm_bound, secs, cp
             for (p, dl), a in amps.items() if dl == GLITCH_IN}
     gl_txt = (f"largest 1 ns glitch starting at CLK: {a_in['ch']:.2f} V chosen, {a_in['kl']:.2f} V "
               f"keeperless, {a_in['cdl']:.2f} V CDL; spec 0.8 V") if "ch" in a_in else "no variant chosen"
+    if shared:
+        taus, sh = shared
+        L += ["", "## Where the chain's cost goes: a shared keeper clock (and2, chosen variant)", "",
+              "The same keeper devices with CLKD_B delivered from outside the cell (ideal inverted, "
+              "RC-delayed copy of CLK, not on VPWR; delayed by the chain's own tau at each corner: "
+              + ", ".join(f"{c} {t * 1e12:.0f} ps" for c, t in taus.items()) + "), as one keeper-clock "
+              "driver shared by many cells (or one per logic stage, the thesis's remedy for the "
+              "window) would deliver it. The driver's own charge is not in these cells' figures.", "",
+              "| keeper clock | delay / keeperless at 100 ps (X_T, X_F) | NM X_T, X_F (V) | Q/cycle min - max (fC) | mean (fC) |",
+              "|---|---|---|---|---|"]
+        for kind, name in (("chain", "in the cell (3 inverters, as chosen)"), ("shared", "shared, from outside")):
+            v = sh[kind]
+            rt = "fail" if v["bad"] else f"{v['ratio']['X_T']:.3f}, {v['ratio']['X_F']:.3f}"
+            L.append(f"| {name} | {rt} | {v['nm'].get('X_T', float('nan')):.2f}, "
+                     f"{v['nm'].get('X_F', float('nan')):.2f} | {v['q'].min() * 1e15:.2f} - "
+                     f"{v['q'].max() * 1e15:.2f} | {v['q'].mean() * 1e15:.2f} |")
+        if "cdl" in qs:
+            L.append(f"| (the CDL's stack 2, for reference) | - | - | {qs['cdl'][0].min() * 1e15:.2f} - "
+                     f"{qs['cdl'][0].max() * 1e15:.2f} | {qs['cdl'][0].mean() * 1e15:.2f} |")
     L += ["", "## Open", "",
           "- Schematic level only: no layout, no extracted parasitics; cdl/ still carries stack 2.",
           "- The window is a timing constraint on the cell's inputs (arrival after CLK), which the "

@@ -1,6 +1,6 @@
 # Conditional keeper (Alvandpour et al.; thesis Fig. 5-1), schematic level
 
-Regenerate: `make keeper-cond` (runs `python -m char.keeper_cond`; writes reports/keeper_cond.md, reports/keeper_cond.csv, reports/keeper_cond.png). 221 s on this machine.
+Regenerate: `make keeper-cond` (runs `python -m char.keeper_cond`; writes reports/keeper_cond.md, reports/keeper_cond.csv, reports/keeper_cond.png). 242 s on this machine.
 
 ## Topology
 
@@ -149,6 +149,16 @@ The delay chain toggles twice every cycle whatever the data: the chosen variant 
 | xor3.X_T | 0.35 | 303 | 1.07 | 1.13 / 1.19 / 1.20 / 1.20 | 1.01 | pass / pass | **yes** |
 | xor3.X_F | 0.5 | 530 | 1.03 | 1.04 / 1.19 / 1.20 / 1.20 | 1.01 | pass / pass | **yes** |
 | xor3.X_T | 0.5 | 530 | 1.03 | 1.04 / 1.19 / 1.20 / 1.20 | 1.01 | pass / pass | **yes** |
+
+## Where the chain's cost goes: a shared keeper clock (and2, chosen variant)
+
+The same keeper devices with CLKD_B delivered from outside the cell (ideal inverted, RC-delayed copy of CLK, not on VPWR; delayed by the chain's own tau at each corner: ss 530 ps, ff 235 ps, tt 340 ps), as one keeper-clock driver shared by many cells (or one per logic stage, the thesis's remedy for the window) would deliver it. The driver's own charge is not in these cells' figures.
+
+| keeper clock | delay / keeperless at 100 ps (X_T, X_F) | NM X_T, X_F (V) | Q/cycle min - max (fC) | mean (fC) |
+|---|---|---|---|---|
+| in the cell (3 inverters, as chosen) | 1.048, 1.055 | 1.03, 0.99 | 35.49 - 37.64 | 36.68 |
+| shared, from outside | 1.048, 1.055 | 1.02, 0.99 | 17.60 - 19.75 | 18.79 |
+| (the CDL's stack 2, for reference) | - | - | 20.15 - 22.51 | 21.35 |
 
 ## Open
 
