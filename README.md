@@ -38,7 +38,7 @@ make test   # runs every check
 | `make lib verilog` | lib/skedl_dr__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib, verilog/skedl_dr.v |
 | `make proofs` | reports/proofs.md, reports/proofs.csv (all corners) |
 | `make keeper family` | reports/keeper.md (+ plots), reports/family.md (schematic level) |
-| `make keeper-cond` | reports/keeper_cond.md/.csv/.png: conditional keeper (weak + delayed-CLK strong keeper), schematic level; run before `make keeper`, which copies its verdict |
+| `make keeper-cond` | reports/keeper_cond.md/.csv/.png: conditional keeper (weak + delayed-CLK strong keeper; in-cell chain vs a shared keeper clock), schematic level; run before `make keeper`, which copies its verdict |
 | `make keeper-ntp` | reports/keeper_ntp.md/.csv: input-gated (noise-tolerant precharge) keeper, the dual pull-up network per dynamic node, schematic level |
 | `make char-validate char-bench` | reports/char_validation.md, reports/char_bench.md |
 | `make reports/and2.md reports/cells.md` | the layout reports |
