@@ -45,7 +45,25 @@ foreach n [get_nets *] {{ puts "NETCAP [get_full_name $n]"; report_net -digits 6
 foreach i [[ord::get_db_block] getInsts] {{ puts "INST [[$i getMaster] getName]" }}
 report_checks -path_delay max -digits 3 -format full
 report_design_area
+foreach inst [get_cells *] {{
+  set cp [get_pins -quiet [get_full_name $inst]/CLK]
+  if {{ ![string match skedl_dr__* [get_property $inst ref_name]] || ![llength $cp] }} {{ continue }}
+  set worst ""
+  foreach pin [get_pins -of_objects $inst -filter "direction == input"] {{
+    if {{ [get_property $pin lib_pin_name] eq "CLK" }} {{ continue }}
+    set a [get_property $pin arrival_max_rise]
+    if {{ $a ne "" && ($worst eq "" || $a > $worst) }} {{ set worst $a }}
+  }}
+  puts "ARRIVAL [get_full_name $inst] [get_property $inst ref_name] $worst [get_property $cp arrival_max_rise]"
+}}
 """)
+
+
+def arrivals(out):
+    """[(instance, cell, latest data-input rise arrival - its CLK rise arrival, ns)] for every
+    clocked Skedl instance (report_checks builds the graph first)."""
+    return [(i, c, float(a) - float(k)) for i, c, a, k in
+            re.findall(r"^ARRIVAL (\S+) (\S+) (\S+) (\S+)$", out, re.M)]
 
 
 def wire_caps(out, kind="Wire"):
@@ -231,6 +249,22 @@ def main(argv=None):
     for c in CORNERS:
         k = crit[c]
         L.append(f"| {c} | {k['start']} | {k['end']} | {k['arrival']:.3f} | {k['slack']:.3f} ({k['met']}) |")
+    arr = sorted(arrivals(runs["ss_100C_1v60"]), key=lambda x: x[2])
+    cond = os.path.join(ROOT, "reports", "keeper_cond.md")
+    m = re.search(r"Window: inputs arriving 0 - (\d+) ps", open(cond).read()) if os.path.exists(cond) else None
+    win = int(m.group(1)) * 1e-3 if m else None
+    L += ["", "## Input arrival after CLK per clocked cell (ss_100C_1v60)", "",
+          "Latest data-input rise minus the cell's own CLK rise (OpenSTA, routed). A conditional "
+          "keeper on one keeper clock helps only the cells whose inputs arrive inside its window"
+          + (f" (reports/keeper_cond.md: 0 - {win * 1e3:.0f} ps at ss for and2)" if win else "")
+          + "; later logic levels would need later keeper clocks.", "",
+          "| after CLK (ns) | cells |", "|---|---|"]
+    edges = [-10.0, 0.0] + ([win] if win else []) + [1.0, 1.5, 2.0, 10.0]
+    for lo, hi in zip(edges, edges[1:]):
+        grp = [f"{i} ({c[10:]})" for i, c, t in arr if lo <= t < hi]
+        if grp:
+            name = f"< {hi:g}" if lo == edges[0] else f">= {lo:g}" if hi == edges[-1] else f"{lo:g} - {hi:g}"
+            L.append(f"| {name} | {len(grp)}: {', '.join(grp)} |")
     L += ["", "![routed block](block.png)"]
     with open(a.md, "w") as fh:
         fh.write("\n".join(L) + "\n")

@@ -45,4 +45,17 @@ Capacitance trimming after routing (block/pair_trim.tcl): trim loads (kit diode_
 | ss_100C_1v60 | u5 | u35 | 2.858 | 0.090 (MET) |
 | ff_n40C_1v95 | u37 | done_n | 3.259 | 1.241 (MET) |
 
+## Input arrival after CLK per clocked cell (ss_100C_1v60)
+
+Latest data-input rise minus the cell's own CLK rise (OpenSTA, routed). A conditional keeper on one keeper clock helps only the cells whose inputs arrive inside its window (reports/keeper_cond.md: 0 - 450 ps at ss for and2); later logic levels would need later keeper clocks.
+
+| after CLK (ns) | cells |
+|---|---|
+| < 0 | 8: u5 (s2dr_1), u8 (s2dr_1), u6 (s2dr_1), u2 (s2dr_1), u3 (s2dr_1), u11 (s2dr_1), u12 (s2dr_2), u9 (s2dr_1) |
+| 0 - 0.45 | 4: u13 (xor2_2), u10 (xor2_2), u4 (xor2_2), u7 (xor2_2) |
+| 0.45 - 1 | 5: u14 (or2_2), u20 (and2_2), u24 (xor2_1), u27 (o21a_1), u16 (and2_2) |
+| 1 - 1.5 | 8: u29 (mux2_2), u15 (xor2_1), u21 (and2_1), u22 (a21o_1), u28 (or2_1), u25 (mux2_1), u19 (or2_1), u17 (xor2_1) |
+| 1.5 - 2 | 7: u23 (a21o_2), u26 (xor2_1), u30 (o21a_2), u18 (mux2_1), u37 (latch_1), u33 (latch_2), u31 (latch_2) |
+| >= 2 | 8: u35 (latch_2), u45 (a21o_1), u47 (o21a_1), u43 (xor3_1), u48 (o21a_1), u46 (a21o_1), u44 (maj3_1), u49 (maj3_2) |
+
 ![routed block](block.png)
