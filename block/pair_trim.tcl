@@ -19,7 +19,7 @@ namespace eval skedl_trim {
   # real step under-corrects, and the rounds converge instead of oscillating.
   variable UNIT 2.0
   variable REACH 15      ;# sites either side of a pin, in its row or the next: a short stub
-  variable ROUNDS [expr {[info exists ::env(SKEDL_TRIM_ROUNDS)] ? $::env(SKEDL_TRIM_ROUNDS) : 3}]
+  variable ROUNDS 3      ;# one round leaves outliers (each re-route moves nearby nets)
   variable MASTER sky130_fd_sc_hd__diode_2
   variable count 0
 }

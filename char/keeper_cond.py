@@ -47,50 +47,58 @@ def tag(weak, ws, lc):
     return f"cond_{weak}_ws{ws:g}_lc{lc:g}"
 
 
-def netlist(cell, weak, ws, lc, order="clk_at_node"):
-    """Write the conditional-keeper variant of cdl/<cell>.cdl; returns its path. order: which
-    strong-keeper device sits at the dynamic node (clk_at_node: the CLKD_B device; x_at_node:
-    the X-gated device)."""
-    text = open(F.cdl_path(cell)).read()
-    dyn = F.dynamic_nodes(cell)  # {output rail: dynamic node}
+def rekeep(cell, keepers, suffix, what, by):
+    """Write cdl/<cell>.cdl with every hvt keeper device commented out and the lines `keepers`
+    added before .ends, with junctions (kit.add_junctions), to build/<cell>.<suffix>.spice;
+    returns its path. Shared by the keeper studies (keeper_cond, keeper_ntp)."""
     out = []
-    for line in text.splitlines():
+    for line in open(F.cdl_path(cell)).read().splitlines():
         f = line.split()
         if f and f[0][:1] == "X" and f[-3].endswith("_hvt"):
             out.append("* (CDL keeper removed) " + line)
             continue
         if line.strip().lower().startswith(".ends"):
-            out.append("* conditional keeper: delay chain CLK -> CKD1 -> CKD2 -> CLKD_B")
-            nets = ["CLK", "CKD1", "CKD2", "CLKD_B"]
-            for k in range(3):
-                out.append(f"XCDN{k} {nets[k + 1]} {nets[k]} VGND VNB sky130_fd_pr__nfet_01v8 "
-                           f"w=0.42 l={lc:g}")
-                out.append(f"XCDP{k} {nets[k + 1]} {nets[k]} VPWR VPB sky130_fd_pr__pfet_01v8 "
-                           f"w=0.42 l={lc:g}")
-            for x, d in sorted(dyn.items()):
-                if weak.startswith("s"):
-                    out.append(f"XKW_{d} {d} {x} VPWR VPB {HVT} w=0.42 l={float(weak[1:]):g}")
-                elif weak.startswith("a"):  # always-on leaker: gate VGND, no load on X
-                    out.append(f"XKW_{d} {d} VGND VPWR VPB {HVT} w=0.42 l={float(weak[1:]):g}")
-                elif weak.startswith("k"):
-                    n = int(weak[1:])
-                    ns = [d] + [f"KW{k}_{d}" for k in range(1, n)] + ["VPWR"]
-                    out += [f"XKW{k}_{d} {ns[k]} {x} {ns[k + 1]} VPB {HVT} w=0.42 l=0.15"
-                            for k in range(n)]
-                if order == "clk_at_node":  # the CLKD_B device next to D: off in the window
-                    out.append(f"XKCD_{d} {d} CLKD_B KC_{d} VPB {HVT} w={ws:g} l=0.15")
-                    out.append(f"XKC_{d} KC_{d} {x} VPWR VPB {HVT} w={ws:g} l=0.15")
-                else:
-                    out.append(f"XKC_{d} {d} {x} KC_{d} VPB {HVT} w={ws:g} l=0.15")
-                    out.append(f"XKCD_{d} KC_{d} CLKD_B VPWR VPB {HVT} w={ws:g} l=0.15")
+            out += keepers
         out.append(line)
     text = "\n".join(out)
     body = re.search(r"^\.subckt.*?^\.ends", text, re.M | re.S | re.I).group(0)
     text = text.replace(body, kit.add_junctions(body))
     os.makedirs(F.BUILD, exist_ok=True)
-    path = os.path.join(F.BUILD, f"{cell}.{tag(weak, ws, lc)}_{order}.spice")
-    return kit.write_netlist(path, f"* generated from cdl/{cell}.cdl ({tag(weak, ws, lc)}) by "
-                             f"char/keeper_cond.py; junctions: {kit.JUNCTION_RULE}", text)
+    path = os.path.join(F.BUILD, f"{cell}.{suffix}.spice")
+    return kit.write_netlist(path, f"* generated from cdl/{cell}.cdl ({what}) by {by}; "
+                             f"junctions: {kit.JUNCTION_RULE}", text)
+
+
+def netlist(cell, weak, ws, lc, order="clk_at_node"):
+    """Write the conditional-keeper variant of cdl/<cell>.cdl; returns its path. order: which
+    strong-keeper device sits at the dynamic node (clk_at_node: the CLKD_B device; x_at_node:
+    the X-gated device)."""
+    dyn = F.dynamic_nodes(cell)  # {output rail: dynamic node}
+    out = ["* conditional keeper: delay chain CLK -> CKD1 -> CKD2 -> CLKD_B"]
+    nets = ["CLK", "CKD1", "CKD2", "CLKD_B"]
+    for k in range(3):
+        out.append(f"XCDN{k} {nets[k + 1]} {nets[k]} VGND VNB sky130_fd_pr__nfet_01v8 "
+                   f"w=0.42 l={lc:g}")
+        out.append(f"XCDP{k} {nets[k + 1]} {nets[k]} VPWR VPB sky130_fd_pr__pfet_01v8 "
+                   f"w=0.42 l={lc:g}")
+    for x, d in sorted(dyn.items()):
+        if weak.startswith("s"):
+            out.append(f"XKW_{d} {d} {x} VPWR VPB {HVT} w=0.42 l={float(weak[1:]):g}")
+        elif weak.startswith("a"):  # always-on leaker: gate VGND, no load on X
+            out.append(f"XKW_{d} {d} VGND VPWR VPB {HVT} w=0.42 l={float(weak[1:]):g}")
+        elif weak.startswith("k"):
+            n = int(weak[1:])
+            ns = [d] + [f"KW{k}_{d}" for k in range(1, n)] + ["VPWR"]
+            out += [f"XKW{k}_{d} {ns[k]} {x} {ns[k + 1]} VPB {HVT} w=0.42 l=0.15"
+                    for k in range(n)]
+        if order == "clk_at_node":  # the CLKD_B device next to D: off in the window
+            out.append(f"XKCD_{d} {d} CLKD_B KC_{d} VPB {HVT} w={ws:g} l=0.15")
+            out.append(f"XKC_{d} KC_{d} {x} VPWR VPB {HVT} w={ws:g} l=0.15")
+        else:
+            out.append(f"XKC_{d} {d} {x} KC_{d} VPB {HVT} w={ws:g} l=0.15")
+            out.append(f"XKCD_{d} KC_{d} CLKD_B VPWR VPB {HVT} w={ws:g} l=0.15")
+    t = tag(weak, ws, lc)
+    return rekeep(cell, out, f"{t}_{order}", t, "char/keeper_cond.py")
 
 
 def shared_netlist(cell, weak, ws, lc, tau_c, corner):

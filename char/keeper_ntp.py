@@ -25,7 +25,6 @@ import csv
 import itertools
 import multiprocessing as mp
 import os
-import re
 import time
 
 import numpy as np
@@ -33,7 +32,6 @@ import numpy as np
 from . import family_bench as F
 from . import keeper as K
 from . import keeper_cond as C
-from . import kit
 from .spice import ROOT
 
 REPORT = os.path.join(ROOT, "reports", "keeper_ntp.md")
@@ -138,24 +136,10 @@ def count(net):
 
 def netlist(cell, w):
     """The NTP variant of cdl/<cell>.cdl (every hvt keeper device replaced); returns its path."""
-    out = []
-    for line in open(F.cdl_path(cell)).read().splitlines():
-        f = line.split()
-        if f and f[0][:1] == "X" and f[-3].endswith("_hvt"):
-            out.append("* (CDL keeper removed) " + line)
-            continue
-        if line.strip().lower().startswith(".ends"):
-            out.append(f"* NTP keepers: dual pull-up networks, {HVT} W {w:g} L {L_NTP:g}")
-            for d, net in NETWORKS[F.base(cell)].items():
-                devices_of(net, d, "VPWR", w, out, d)
-        out.append(line)
-    text = "\n".join(out)
-    body = re.search(r"^\.subckt.*?^\.ends", text, re.M | re.S | re.I).group(0)
-    text = text.replace(body, kit.add_junctions(body))
-    os.makedirs(F.BUILD, exist_ok=True)
-    path = os.path.join(F.BUILD, f"{cell}.ntp_w{w:g}.spice")
-    return kit.write_netlist(path, f"* generated from cdl/{cell}.cdl (NTP keeper W {w:g}) by "
-                             f"char/keeper_ntp.py; junctions: {kit.JUNCTION_RULE}", text)
+    out = [f"* NTP keepers: dual pull-up networks, {HVT} W {w:g} L {L_NTP:g}"]
+    for d, net in NETWORKS[F.base(cell)].items():
+        devices_of(net, d, "VPWR", w, out, d)
+    return C.rekeep(cell, out, f"ntp_w{w:g}", f"NTP keeper W {w:g}", "char/keeper_ntp.py")
 
 
 def converter_setup(path, cell):
