@@ -109,7 +109,7 @@ class DualRailRun:
                     c["ok"] = False
                     c["why"].append(f"evaluate {fire}={v_f:.2f} {quiet}={v_q:.2f}")
                 v_pre = max(at(fire, t_pre), at(quiet, t_pre))
-                if k + 1 < len(seq) and not v_pre < 0.1 * vdd:
+                if not v_pre < 0.1 * vdd:  # the run ends T/2 after the last evaluate
                     c["ok"] = False
                     c["why"].append(f"precharge max rail {v_pre:.2f}")
                 c[f"{b}_rail"] = fire
@@ -119,10 +119,11 @@ class DualRailRun:
                 except M.MeasureError as err:
                     c["ok"] = False
                     c["why"].append(str(err))
-            # Supply charge drawn by code k: its evaluate plus the precharge that follows it.
-            if k + 1 < len(seq):
-                t0 = t_ev - self.setup - 50e-12
-                c["charge"] = M.charge(t, w["i(vdd)"], t0, t0 + T)
+            # Supply charge drawn by code k: its evaluate plus the precharge that follows it; the
+            # last code too (its precharge is simulated), or its pair (seq[-2], seq[-1]) of the
+            # de Bruijn order would be the one ordered pair never measured.
+            t0 = t_ev - self.setup - 50e-12
+            c["charge"] = M.charge(t, w["i(vdd)"], t0, t0 + T)
             cycles.append(c)
         return cycles
 
@@ -155,4 +156,4 @@ def static_charges(netlist, cell, inputs, output, corner="tt", vdd=1.8, temp=25.
     w = s.run_tran(len(seq) * period, edge / 10, ["i(vdd)"], sources=src, vector="pairs", tmax=edge / 5)
     return [(codes[seq[k - 1]], codes[seq[k]],
              M.charge(w["time"], w["i(vdd)"], k * period - 50e-12, (k + 1) * period - 50e-12))
-            for k in range(1, len(seq) - 1)]
+            for k in range(1, len(seq))]  # every ordered pair, the last one too

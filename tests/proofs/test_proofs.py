@@ -48,9 +48,13 @@ def test_every_cell_has_a_function(pex_dir):
 
 @pytest.mark.parametrize("cell", LAID_OUT)
 def test_all_vectors_and_charge_spec_tt(pex_dir, cell):
-    cycles = run_cell(pex_dir / f"{cell}.spice", cell, "tt").run()
+    run = run_cell(pex_dir / f"{cell}.spice", cell, "tt")
+    cycles = run.run()
     bad = [(c["prev"], c["code"], c["why"]) for c in cycles if not c["ok"]]
     assert not bad
+    # the charge spread is taken over every ordered pair of codes, none left out
+    pairs = {(c["prev"], c["code"]) for c in cycles if "charge" in c and c["prev"] is not None}
+    assert pairs == {(p, q) for p in run.codes for q in run.codes}
     assert M.ned(charges(cycles)) <= SPEC_NED
 
 
