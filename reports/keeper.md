@@ -1,6 +1,6 @@
 # Keeper sizing (thesis method, Ma 2006 Fig. 3-4) on SKY130, schematic level
 
-Regenerate: `make keeper` (runs `python -m char.keeper`; also writes reports/keeper.csv and reports/keeper_<cell>.png). 202 s on this machine.
+Regenerate: `make keeper` (runs `python -m char.keeper`; also writes reports/keeper.csv and reports/keeper_<cell>.png). 107 s on this machine.
 
 ## Method
 

@@ -1,6 +1,6 @@
 # Conditional keeper (Alvandpour et al.; thesis Fig. 5-1), schematic level
 
-Regenerate: `make keeper-cond` (runs `python -m char.keeper_cond`; writes reports/keeper_cond.md, reports/keeper_cond.csv, reports/keeper_cond.png). 242 s on this machine.
+Regenerate: `make keeper-cond` (runs `python -m char.keeper_cond`; writes reports/keeper_cond.md, reports/keeper_cond.csv, reports/keeper_cond.png). 158 s on this machine.
 
 ## Topology
 
@@ -83,11 +83,11 @@ The chain also sets a minimum precharge: CLKD_B rises 687 ps after CLK falls (ss
 
 | netlist | vectors | Q per cycle min - max (fC) | mean (fC) | NED |
 |---|---|---|---|---|
-| cdl | pass | 20.15 - 22.51 | 21.35 | 10.49 % |
-| keeperless | pass | 16.34 - 18.50 | 17.53 | 11.69 % |
-| chosen | pass | 35.49 - 37.64 | 36.68 | 5.72 % |
+| cdl | pass | 20.15 - 22.51 | 21.42 | 10.49 % |
+| keeperless | pass | 16.34 - 18.92 | 17.61 | 13.63 % |
+| chosen | pass | 35.49 - 38.06 | 36.76 | 6.75 % |
 
-The delay chain toggles twice every cycle whatever the data: the chosen variant draws +15.33 fC per cycle on average against the CDL (+72 %; chain of long-L inverters + strong keeper instead of stack 2). The term is data-independent: the spread max - min is 2.15 fC against 2.36 fC for the CDL, so NED falls only because the mean grows, not because the cell leaks less data. The chain's first inverter also loads CLK (one more gate pair per cell on the clock net; the CLK source's charge is not counted in VPWR here).
+The delay chain toggles twice every cycle whatever the data: the chosen variant draws +15.34 fC per cycle on average against the CDL (+72 %; chain of long-L inverters + strong keeper instead of stack 2). The term is data-independent: the spread max - min is 2.57 fC against 2.36 fC for the CDL, so NED falls only because the mean grows, not because the cell leaks less data. The chain's first inverter also loads CLK (one more gate pair per cell on the clock net; the CLK source's charge is not counted in VPWR here).
 
 ## Other domino cells (weak keeper and strong device as chosen for and2, lc swept)
 
@@ -156,9 +156,9 @@ The same keeper devices with CLKD_B delivered from outside the cell (ideal inver
 
 | keeper clock | delay / keeperless at 100 ps (X_T, X_F) | NM X_T, X_F (V) | Q/cycle min - max (fC) | mean (fC) |
 |---|---|---|---|---|
-| in the cell (3 inverters, as chosen) | 1.048, 1.055 | 1.03, 0.99 | 35.49 - 37.64 | 36.68 |
-| shared, from outside | 1.048, 1.055 | 1.02, 0.99 | 17.60 - 19.75 | 18.79 |
-| (the CDL's stack 2, for reference) | - | - | 20.15 - 22.51 | 21.35 |
+| in the cell (3 inverters, as chosen) | 1.048, 1.055 | 1.03, 0.99 | 35.49 - 38.06 | 36.76 |
+| shared, from outside | 1.048, 1.055 | 1.02, 0.99 | 17.60 - 20.17 | 18.87 |
+| (the CDL's stack 2, for reference) | - | - | 20.15 - 22.51 | 21.42 |
 
 ## Open
 
