@@ -5,14 +5,15 @@ registered, each with a named reason.
 
 ## kclk-keeper.patch: the library-level keeper clock (issue 5), parked 2026-12-16
 
-`git apply cells/pending/kclk-keeper.patch` on main (source only: run `make lib verilog proofs
-kclk-window keeper-cond keeper-ntp keeper family foot-study` after it, ~1 h on 8 cores). It
+`git apply cells/pending/kclk-keeper.patch` on main (source only: run `make lef/skedl_dr.lef lib
+verilog proofs kclk-window keeper-cond keeper-ntp keeper family foot-study` after it, ~1 h on 8
+cores; the committed LEF, Liberty, Verilog and reports are main's). It
 gives every domino cell but xor3 and the converter the conditional keeper of
 reports/keeper_cond.md with its clock from outside: pin KCLK_B (CLK inverted and delayed), the
 keeper device at the node gated by KCLK_B, the one at VPWR by the output.
 
 What it holds, all measured with it applied (2026-12-16):
-- CDL + layout: and2/or2 (also one shared precharged foot, as a21o: 16 -> 18 sites, _2 20),
+- CDL + layout: and2/or2 (also one shared precharged foot, as a21o: 14 -> 18 sites, _2 16 -> 20),
   a21o/o21a (+2 sites), xor2 (+2), mux2, maj3 (same width), latch (+2). Every cell DRC 0 in
   the row contexts, LVS match, abutment and the 21 x 21 x 4 pairs clean, pin access in four
   orientations; D and X t/f balance <= 0.97 % / 0.50 %.
@@ -41,7 +42,8 @@ Why it is not in the library: the S-box block (make block) with it fails four ch
 3. Magic full DRC of the final GDS: 23 x met3.6 (met3 minimum area) in the routes;
 4. with the KCLK_B xor3_1 (skedl_dr__xor3_1_kclk.cpp in the patch; clean alone, NED 3.91 %)
    detailed routing ends with 4-5 met1 spacing violations at its C_F and B_F landings in three
-   runs (as configured, OR_SEED=7, PLACE_DENSITY=0.32), so the patch keeps the stack-2 xor3_1.
+   runs (`make block` as configured, and with OR_SEED=7 or PLACE_DENSITY=0.32 given to the
+   flow by hand), so the patch keeps the stack-2 xor3_1.
 Next: a keeper clock per logic stage with a short delay (ff 235-350 ps after the cell's CLK),
 built from the cells' own clock tree leaf rather than the root; then the setup and met3 faults.
 
